@@ -1,0 +1,220 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  design review findings and their cover
+.. ---------------------------------------------------------------------------
+
+=============================
+erisc design review findings
+=============================
+
+1. Scope
+========
+
+The plan of erisc (the architecture of the ``ecg_lpf`` filter and its tool)
+was reviewed before design work started, with only the statement of work and
+the plan as input. Each finding below is a failing case that was shown by a
+calculation or a short simulation. The fixes are part of the plan.
+A finding whose covering part is not built yet is marked open, and the part is
+listed in ``signoff/pending``. No finding eases a limit of the specification.
+
+A second reading of the plan against the specification added the cases
+R2-1 to R2-3 in section 3. Those were found by reading, and each was then
+worked through on the parts that exist.
+
+2. First review
+===============
+
+The findings of the first review are listed in the table below. Severity is
+high where a binding row could pass on a broken design or could not be
+measured at all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The -3 dB edge read from coarse tone bins is off by up to 7 Hz, and a
+       method check at 125 Hz cannot fail because a tone sits there.
+     - high
+     - 400-period record (20 Hz bins), tones at most 20 Hz apart across the
+       edge, local cubic in dB against log f, method tested on perturbed
+       responses to 0.5 Hz.
+     - open: gain testbench and its post-processing tests
+   * - DR-2
+     - Halving the damped integrator of section 1 or 2 keeps the edge and the
+       attenuation inside the specification.
+     - high
+     - The specification fault halves section 3, integrator 1. All six halved
+       cases are predicted, the escapes are listed as misses of the
+       specification rows, and the coefficient check catches all six.
+     - open: synthesis tests and the half_integrator_cap faults
+   * - DR-3
+     - freqz, scnet and ideal-switch runs all evaluate the same capacitors,
+       so a sizing error passes all three.
+     - high
+     - Coefficient check against the pole pairs and a target check with
+       stated shares of the window.
+     - open: synthesis tests and the inverted_tnetwork fault
+   * - DR-4
+     - A rendered copy compared with itself can never fail, and a date in a
+       header would make it never pass.
+     - high
+     - Templates render into ``build/netlist``. The committed ``cells`` and
+       ``benches`` are compared with that render, and headers name only the
+       template and the design file.
+     - ``[[rebuilt]]`` entries of ``signoff/ecg_lpf.toml``; a stale template
+       edit shown failing in the first-cells run
+   * - DR-5
+     - Faults aimed at the clock and the op-amp have no row to fail.
+     - high
+     - Project rows for the op-amp and clock testbenches, added with those
+       cells.
+     - op-amp rows (``ota_*``) and the mis_sized_tail fault; clock rows open
+   * - DR-6
+     - A dead bias passes the wake-up figure because parked outputs look
+       settled.
+     - high
+     - Outputs parked at VSS in power-down, reset level taken at the end of a
+       120 us window and held near VCM, bias current present, finite failing
+       figure, every testbench starting in power-down.
+     - output park of miller_ota (ota testbench); wake testbench and
+       no_startup fault open
+   * - DR-7
+     - A sequencer that never releases reset gives no failing number.
+     - high
+     - Caught by ``make test-digital``. The gain post floors amplitudes and
+       prints finite failing figures.
+     - open: digital control
+   * - DR-8
+     - Noise from 0.1 Hz needs a 10 s record, far past the run time-out.
+     - high
+     - Held-phase ``.noise`` below f1, trnoise transient above it, the long
+       record in ``make long``.
+     - open: noise testbench
+   * - DR-9
+     - The p1 to p2 gap hides a complementary phase that lags by a gate.
+     - medium
+     - Least gap over all turn-off and turn-on pairs of p1, p1b, p2 and p2b
+       at the switch thresholds, with the extracted filter as load.
+     - open: clock testbench and the overlapping_phases fault
+   * - DR-10
+     - A quarter-width tail moves gain, phase margin and current the passing
+       way.
+     - high
+     - GBW and settling rows, and the op-amp current held inside a predicted
+       window.
+     - ``ota_gbw``, ``ota_settle``, ``ota_idd_window``; mis_sized_tail fault
+   * - DR-11
+     - The specification stage alone overruns the CI time on two cores.
+     - high
+     - Whole run within 100 core-minutes, at most 0.2 s per simulated period
+       of the extracted filter.
+     - open: cost probe and ``doc/budget.md``
+   * - DR-12
+     - Faults that rerun gain at four corners add a long serial tail.
+     - medium
+     - Own tests catch where that is natural. Only half_integrator_cap keeps
+       a specification catch.
+     - open: fault stage budget
+   * - DR-13
+     - 90 periods of settling leave the slow mode 0.84 dB off.
+     - high
+     - 200 periods of settling and a 400-period record.
+     - open: gain testbench
+   * - DR-14
+     - 4 uA per op-amp with a weak-inversion reference gives 31 to 34 uA at
+       ff_hot.
+     - high
+     - At most 1.7 uA per op-amp and 1.5 uA of bias at tt, rppd bias
+       resistor, ff_hot prediction.
+     - ``ota_idd`` at tt; bias_gen open
+   * - DR-15
+     - An intermodulation product of the multitone lands on a measured bin.
+     - medium
+     - A tone-set rule in the gain post. See R2-3, which shows that the rule
+       as planned refuses the only allowed set.
+     - open: gain testbench
+   * - DR-16
+     - The tail fault rebuilt the layout but not the schematic, so LVS failed
+       for any patch.
+     - high
+     - ``make build`` renders and lays out, and leaves sign-off to ``make``.
+       A faulted copy rebuilds netlist, layout and committed views together.
+     - mis_sized_tail fault with ``build = "make build views-commit"``
+   * - DR-17
+     - Settling in unity feedback passes an op-amp that is two to three times
+       too slow in an integrator.
+     - medium
+     - Settling and GBW measured in charge-transfer feedback with beta_min
+       and the largest load.
+     - ota testbench with assumed beta_min and load until synthesis exists
+   * - DR-18
+     - A 1 % coefficient check on the quantised netlist cannot pass, and an
+       unbounded re-quantisation loop can hang.
+     - high
+     - 1 % on the unquantised design, a rounding bound on the quantised one,
+       a bounded loop with a non-zero exit.
+     - open: synthesis tests
+   * - DR-19
+     - The kit-rule script, the crossings and the per-period overrun row were
+       missing from the plan.
+     - high
+     - Kit-rule script with tests, crossings per block, an overrun row.
+     - open: kit-rule, crossings and cost probe work
+   * - DR-20
+     - The independent capacitance sum passes on plain capacitors, and an
+       odd order has no biquad realisation.
+     - low
+     - Sum over cap_cmim instances with w and l, odd orders refused.
+     - open: synthesis tests
+
+3. Second review
+================
+
+The cases below were found by reading the plan. Each one holds for the plan as
+written. Their state is given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Power-down stepped by CLK edges never drops the bias when the clock
+       stops with EN, and an EN pulse low for 20 us between two CLK edges is
+       missed by flip-flops that sample EN, so the clock runs with reset
+       released while the op-amps restart from VSS.
+     - high
+     - EN low clears clk_en, asserts rst and then drops bias_en through gate
+       delays alone, with no CLK edge needed. ``make test-digital`` gets a
+       stopped-clock case and a 20 us EN-low case, and the wake testbench a
+       second wake 20 us after the first power-down.
+     - open: digital control and wake testbench
+   * - R2-2
+     - VOUT has no specified load. An op-amp that just meets 60 deg at 2 pF
+       falls to about 30 deg at 10 pF, and every row still passes because
+       VOUT is unloaded in the testbenches.
+     - high
+     - VOUT drives at most 2 pF (port table of the README). Every op-amp is
+       held to the last op-amp's load, 2 pF of integrator load plus the
+       2 pF of VOUT, so the ota testbench loads the output with 4 pF. The
+       filter testbenches place 2 pF on VOUT.
+     - ota testbench load; filter testbenches open
+   * - R2-3
+     - A 400-period record gives 20 Hz bins, so tones at most 20 Hz apart
+       from 100 to 160 Hz must be 100, 120, 140 and 160 Hz. Then
+       2 x 120 - 100 lands on 140 Hz and 140 + 160 on 300 Hz, and the
+       refusal rule of DR-15 refuses the only allowed set.
+     - high
+     - The tone set is kept and the refusal is replaced by a check at each
+       corner, outside CI, that halving every amplitude moves f3db_hz by less
+       than 0.1 Hz and atten_300_db by less than 0.1 dB.
+     - open: gain testbench

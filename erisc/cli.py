@@ -1,0 +1,87 @@
+# ---------------------------------------------------------------------------
+# cli.py  erisc command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from erisc import design as design_file
+from erisc import netlist
+
+LAYOUT_MAIN = Path(__file__).parent / "layout" / "main.py"
+
+
+def _netlist(args):
+    for path in netlist.render_all(args.design, args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def _layout(args):
+    design = design_file.load(args.design)
+    design_file.cell(design, args.cell)
+
+    schematic = Path(args.netlist or f"build/netlist/cells/{args.cell}.spice")
+    if not schematic.is_file():
+        raise design_file.DesignError(f"{schematic}: no rendered netlist (run 'erisc netlist' first)")
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise design_file.DesignError("klayout is not on PATH")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise design_file.DesignError("PDK_ROOT is not set")
+
+    out = Path(args.out or f"build/gds/{args.cell}.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+
+    # SG13_dev PCells load only inside the KLayout application, with the kit's
+    # klayout folder on KLAYOUT_PATH.
+    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
+    command = [
+        klayout, "-zz", "-r", str(LAYOUT_MAIN),
+        "-rd", f"root={Path(__file__).parent.parent.resolve()}",
+        "-rd", f"design={Path(args.design).resolve()}",
+        "-rd", f"cell={args.cell}",
+        "-rd", f"netlist={schematic.resolve()}",
+        "-rd", f"out={out.resolve()}",
+    ]
+    result = subprocess.run(command, env=env)
+    if result.returncode != 0 or not out.is_file():
+        print(f"erisc: layout of {args.cell} failed (klayout exit {result.returncode})", file=sys.stderr)
+        return 1
+    print(f"wrote {out}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="erisc", description="switched-capacitor filter sizing and build")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    render = commands.add_parser("netlist", help="render cell netlists and testbenches")
+    render.add_argument("design")
+    render.add_argument("--out", default="build/netlist")
+    render.set_defaults(run=_netlist)
+
+    layout = commands.add_parser("layout", help="lay out one cell under klayout -zz")
+    layout.add_argument("design")
+    layout.add_argument("--cell", required=True)
+    layout.add_argument("--netlist")
+    layout.add_argument("--out")
+    layout.set_defaults(run=_layout)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except design_file.DesignError as error:
+        print(f"erisc: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+[filter
+name = "ecg_lpf"
+kit = 
