@@ -4,6 +4,6 @@
 * rendered by erisc netlist from erisc/templates/cells/tgate.spice.j2 and design/ecg_lpf.toml
 
 .subckt tgate A B C CB VDD VSS
-XMN A C  B VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMP A CB B VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMN A C  B VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMP A CB B VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 .ends tgate

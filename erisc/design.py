@@ -70,6 +70,9 @@ def load(path):
     cells = _need(data, "cell", str(path))
     for cell_name, cell in cells.items():
         devices = _need(cell, "devices", f"cell.{cell_name}")
+        for key, value in cell.items():
+            if key != "devices":
+                cell[key] = _positive(value, f"cell.{cell_name}.{key}")
         cell["devices"] = {
             name: _check_device(name, device, f"cell.{cell_name}.devices")
             for name, device in devices.items()

@@ -122,3 +122,10 @@ def test_module_entry_exit_code(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "no such design file" in result.stderr
+
+
+@pytest.mark.parametrize("value", ["0.0", "-0.1", '"0.1"'])
+def test_cell_value_must_be_positive(design_copy, value):
+    _edit(design_copy, "ibias_ua = 0.1", f"ibias_ua = {value}")
+    with pytest.raises(design_file.DesignError, match="cell.miller_ota.ibias_ua"):
+        design_file.load(design_copy)

@@ -1,0 +1,92 @@
+miller_ota testbench: charge-transfer settling, loop gain, swing and supply current
+* ---------------------------------------------------------------------------
+* ota.sp  miller_ota in charge-transfer feedback with its largest load
+* ---------------------------------------------------------------------------
+* rendered by erisc netlist from erisc/templates/benches/ota.sp.j2 and design/ecg_lpf.toml
+
+* beta_min = 0.3 and the 4 pF load (2 pF of integrator load plus the 2 pF
+* that VOUT must drive) are assumed until synthesis reports them.
+* Events fall on half clock periods: EN rises at 1, reset opens at 3, the
+* output steps up by 150 mV at 4 and back at 5, and the run ends at 6.
+
+* supplies and bias
+Vdd   VDD 0 {vdd}
+Vss   VSS 0 0
+Vinp  INP 0 0.6
+Ven   EN  0 dc {vdd} pwl(0 0 6.25e-05 0 6.25625e-05 {vdd})
+Ibias 0 IBIAS dc 1e-07 pwl(0 0 6.25e-05 0 6.25625e-05 1e-07)
+
+Xdut INP INN OUT IBIAS EN VDD VSS miller_ota
+
+* load and charge-transfer network
+CL    OUT VSS 4e-12
+Vloop OUT FB  dc 0 ac 1
+Cf    FB  INN 6e-13
+Cs    CS  VS  1.4e-12
+Vs    VS  0   dc 0.6 pwl(0 0.6 0.00025 0.6 0.0002500625 0.535714286 0.0003125 0.535714286 0.0003125625 0.6)
+
+* Rrst closes the loop at beta = 1 (reset) and Rsel connects the sampling
+* capacitor, each 1 Ohm at a control of 1 and 1e15 Ohm at 0. They are
+* behavioural resistors because ngspice's sw element ignores its control in an
+* AC run. The DC values of the controls serve the AC runs and the PWL values
+* the transient. Rdc is lowered to 1 GOhm only for the charge-transfer AC run,
+* where it sets the operating point against the gate leakage of the input pair.
+Rrst  FB  INN r = 'pow(10, 15 - 15 * v(rst))'
+Rsel  INN CS  r = 'pow(10, 15 - 15 * v(sel))'
+Vrst  RST 0 dc 1 pwl(0 1 0.0001875 1 0.0001875625 0)
+Vsel  SEL 0 dc 0 pwl(0 1 0.000375 1)
+Rdc   FB  INN 1e15
+
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7
+
+.control
+set num_threads=1
+echo "beta_min 0.3" > ota_setup.txt
+echo "vcm 0.6" >> ota_setup.txt
+echo "step_v 0.15" >> ota_setup.txt
+
+* power-down, wake-up in reset, then one rising and one falling step
+tran 6.25e-08 0.000375 0 3.125e-08
+meas tran idd_off avg i(vdd) from=3.125e-05 to=6.25e-05
+meas tran idd_on avg i(vdd) from=0.00015625 to=0.0001875
+let idd_ua = -idd_on * 1e6
+let idd_off_na = -idd_off * 1e9
+print idd_ua idd_off_na
+wrdata ota_tran.dat v(out) v(vs)
+
+* loop gain at beta = 1
+ac dec 20 0.1 100meg
+let loop = -v(out) / v(fb)
+let gain_db = db(loop[0])
+print gain_db
+wrdata ota_unity.dat loop
+
+* loop gain in charge-transfer feedback
+alter vrst dc = 0
+alter vsel dc = 1
+alter rdc = 1e9
+ac dec 20 0.1 100meg
+let loop = -v(out) / v(fb)
+wrdata ota_transfer.dat loop
+
+* gain against output level, input common mode held at VCM
+alter vrst dc = 1
+alter vsel dc = 0
+alter rdc = 1e15
+op
+let offset_mv = (v(inn) - v(inp)) * 1e3
+print offset_mv
+echo "# output level" > ota_swing_dc.dat
+echo "# frequency, loop gain" > ota_swing_ac.dat
+set appendwrite
+foreach level -0.45 -0.44 -0.43 -0.42 -0.41 -0.40 -0.39 -0.38 -0.37 -0.36 -0.35 -0.34 -0.33 -0.32 -0.31 -0.30 -0.29 -0.28 -0.27 -0.26 -0.25 -0.24 -0.23 -0.22 -0.21 -0.20 -0.19 -0.18 -0.17 -0.16 -0.15 -0.14 -0.13 -0.12 -0.11 -0.10 -0.09 -0.08 -0.07 -0.06 -0.05 -0.04 -0.03 -0.02 -0.01 0.00 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.10 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.20 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.30 0.31 0.32 0.33 0.34 0.35 0.36 0.37 0.38 0.39 0.40 0.41 0.42 0.43 0.44 0.45
+  alter vloop dc = $level
+  op
+  let level = v(out)
+  wrdata ota_swing_dc.dat level
+  ac lin 1 0.1 0.1
+  let loop = -v(out) / v(fb)
+  wrdata ota_swing_ac.dat loop
+end
+.endc
+.end

@@ -1,0 +1,270 @@
+# ---------------------------------------------------------------------------
+# ota.py  figures of the ota testbench from its data files
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_BAND = 1e-3
+SETTLE_TAIL = 0.05
+STEP_MIN_FRACTION = 0.5
+SWING_FLOOR_DB = 60.0
+
+
+class PostError(Exception):
+    """A data file that is missing or garbled, or a result that can't be decided."""
+
+
+# ---------------------------------------------------------------------------
+# reading
+# ---------------------------------------------------------------------------
+
+def read_setup(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path.name}: no such file")
+    setup = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise PostError(f"{path.name} line {number}: expected 'name value', got {line!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise PostError(f"{path.name} line {number}: {words[1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise PostError(f"{path.name} line {number}: {words[1]!r} is not finite")
+        setup[words[0]] = value
+    for key in ("beta_min", "vcm", "step_v"):
+        if key not in setup:
+            raise PostError(f"{path.name}: no value for {key}")
+    if not 0 < setup["beta_min"] <= 1:
+        raise PostError(f"{path.name}: beta_min {setup['beta_min']} is outside (0, 1]")
+    if setup["step_v"] <= 0:
+        raise PostError(f"{path.name}: step_v {setup['step_v']} is not positive")
+    return setup
+
+
+def read_table(path, columns, rows_min=2):
+    """The numeric rows of a wrdata file, '#' lines skipped, as an array of the given width."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path.name}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise PostError(f"{path.name} line {number}: {len(words)} columns, expected {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PostError(f"{path.name} line {number}: not a row of numbers") from None
+        if not all(map(math.isfinite, values)):
+            raise PostError(f"{path.name} line {number}: a value is not finite")
+        rows.append(values)
+    if len(rows) < rows_min:
+        raise PostError(f"{path.name}: {len(rows)} rows, at least {rows_min} needed")
+    return np.array(rows)
+
+
+def read_loop(path):
+    table = read_table(path, 3)
+    frequency, loop = table[:, 0], table[:, 1] + 1j * table[:, 2]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise PostError(f"{Path(path).name}: frequencies are not positive and rising")
+    if np.any(loop == 0):
+        raise PostError(f"{Path(path).name}: the loop gain is zero at some frequency")
+    return frequency, loop
+
+
+# ---------------------------------------------------------------------------
+# loop gain
+# ---------------------------------------------------------------------------
+
+def crossings(frequency, loop):
+    """(frequency, phase margin in degrees) at each downward 0 dB crossing of a loop gain."""
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 90:
+        raise PostError(f"the loop gain at {frequency[0]:g} Hz has phase {phase[0]:.0f} deg, so the feedback is not negative")
+    magnitude = np.log(np.abs(loop))
+    log_f = np.log(frequency)
+    found = []
+    for k in np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]:
+        share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        at = log_f[k] + share * (log_f[k + 1] - log_f[k])
+        found.append((math.exp(at), 180.0 + phase[k] + share * (phase[k + 1] - phase[k])))
+    if not found:
+        raise PostError("the loop gain never falls through 0 dB")
+    return found
+
+
+def unity_figures(frequency, loop):
+    """Crossover of the first downward crossing, and the least phase margin over all of them."""
+    found = crossings(frequency, loop)
+    return found[0][0], min(margin for _, margin in found)
+
+
+# ---------------------------------------------------------------------------
+# settling
+# ---------------------------------------------------------------------------
+
+def step_starts(time, drive, tolerance=1e-6):
+    """Times at which the step source leaves a level it has held."""
+    moving = np.abs(np.diff(drive)) > tolerance
+    starts = np.nonzero(moving & ~np.concatenate(([False], moving[:-1])))[0]
+    return [time[k] for k in starts]
+
+
+def settling_time(time, output, start, end, step_expected):
+    """Last exit from the band around the final value; (seconds after start, settled, step in volts)."""
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise PostError(f"the window from {start:g} s to {end:g} s holds fewer than 10 points")
+    t, v = time[inside], output[inside]
+    window = t[-1] - t[0]
+    tail = t >= t[-1] - SETTLE_TAIL * window
+    final = float(np.mean(v[tail]))
+    step = final - v[0]
+    band = SETTLE_BAND * abs(step)
+    error = np.abs(v - final)
+    if abs(step) < STEP_MIN_FRACTION * step_expected or np.any(error[tail] > band):
+        return window, False, step
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0, True, step
+    k = outside[-1]
+    share = (error[k] - band) / (error[k] - error[k + 1])
+    return t[k] + share * (t[k + 1] - t[k]) - t[0], True, step
+
+
+def settling(time, output, drive, step_expected):
+    """(seconds, settled, step in volts) of every step of the drive, in order."""
+    if np.any(np.diff(time) <= 0):
+        raise PostError("transient times are not rising")
+    starts = step_starts(time, drive)
+    if not starts:
+        raise PostError("the step source never moves")
+    ends = starts[1:] + [time[-1]]
+    return [settling_time(time, output, start, end, step_expected) for start, end in zip(starts, ends)]
+
+
+# ---------------------------------------------------------------------------
+# swing
+# ---------------------------------------------------------------------------
+
+def swing(level, gain_db, vcm, floor_db=SWING_FLOOR_DB):
+    """Excursions above and below VCM over which the gain stays at or above the floor (volts).
+
+    A side that keeps the gain up to the end of the sweep is given the sweep's extent, a lower bound.
+    """
+    order = np.argsort(level)
+    level, gain_db = level[order], gain_db[order]
+    if np.any(np.diff(level) <= 0):
+        raise PostError("two sweep points have the same output level")
+    if not level[0] < vcm < level[-1]:
+        raise PostError(f"the sweep from {level[0]:.3f} V to {level[-1]:.3f} V does not straddle VCM {vcm:.3f} V")
+    centre = int(np.argmin(np.abs(level - vcm)))
+    if gain_db[centre] < floor_db:
+        return 0.0, 0.0
+
+    def edge(indices):
+        last = centre
+        for k in indices:
+            if gain_db[k] < floor_db:
+                share = (gain_db[last] - floor_db) / (gain_db[last] - gain_db[k])
+                return level[last] + share * (level[k] - level[last])
+            last = k
+        return level[last]
+
+    high = edge(range(centre + 1, len(level))) - vcm
+    low = vcm - edge(range(centre - 1, -1, -1))
+    return max(high, 0.0), max(low, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+def figures(folder):
+    """Yield (name, value) pairs, or a PostError in place of each figure that can't be had."""
+    folder = Path(folder)
+    try:
+        setup = read_setup(folder / "ota_setup.txt")
+    except PostError as error:
+        yield error
+        return
+
+    try:
+        frequency, loop = read_loop(folder / "ota_unity.dat")
+        _, margin = unity_figures(frequency, loop)
+        yield "pm_deg", margin
+    except PostError as error:
+        yield error
+
+    try:
+        frequency, loop = read_loop(folder / "ota_transfer.dat")
+        crossover, margin = unity_figures(frequency, loop)
+        yield "gbw_khz", crossover / setup["beta_min"] / 1e3
+        yield "fc_transfer_khz", crossover / 1e3
+        yield "pm_transfer_deg", margin
+    except PostError as error:
+        yield error
+
+    try:
+        table = read_table(folder / "ota_tran.dat", 4, rows_min=100)
+        if not np.array_equal(table[:, 0], table[:, 2]):
+            raise PostError("ota_tran.dat: the two time columns differ")
+        time, output, drive = table[:, 0], table[:, 1], table[:, 3]
+        steps = settling(time, output, drive, setup["step_v"])
+        yield "settle_us", max(seconds for seconds, _, _ in steps) * 1e6
+        for direction in ("rise", "fall"):
+            chosen = [seconds for seconds, _, step in steps if (step > 0) == (direction == "rise")]
+            if chosen:
+                yield f"settle_{direction}_us", max(chosen) * 1e6
+        yield "settled", float(all(settled for _, settled, _ in steps))
+    except PostError as error:
+        yield error
+
+    try:
+        levels = read_table(folder / "ota_swing_dc.dat", 2, rows_min=3)[:, 1]
+        table = read_table(folder / "ota_swing_ac.dat", 3, rows_min=3)
+        loop = table[:, 1] + 1j * table[:, 2]
+        if np.any(loop == 0):
+            raise PostError("ota_swing_ac.dat: the loop gain is zero at some level")
+        if len(loop) != len(levels):
+            raise PostError(f"{len(levels)} output levels against {len(loop)} gain points")
+        high, low = swing(levels, 20 * np.log10(np.abs(loop)), setup["vcm"])
+        yield "swing_mv", min(high, low) * 1e3
+        yield "swing_high_mv", high * 1e3
+        yield "swing_low_mv", low * 1e3
+    except PostError as error:
+        yield error
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ota: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    failed = False
+    for item in figures(folder):
+        if isinstance(item, PostError):
+            print(f"ota: {item}", file=sys.stderr)
+            failed = True
+        else:
+            name, value = item
+            print(f"{name} = {value:.6g}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+miller_ota testbench: charge-transfer settling, loop gain, swing and supply current
+* ---------------------------------------------------------------------------
+* ota.sp  miller_ota in charge-transfer feedback with its largest load
+* ---------------------------------------------------------------------------
+* rendered by erisc netlist from {{ source }} and {{ design_file }}
+{% set c = cells.miller_ota %}
+{% set vcm = filter.vcm %}
+{% set half = 0.5 / filter.fclk_hz %}
+{% set beta_min = 0.3 %}
+{% set cl = 4e-12 %}
+{% set cf = 0.6e-12 %}
+{% set cs = cf * (1 - beta_min) / beta_min %}
+{% set step = 0.15 %}
+{% set t_en = 1 * half %}
+{% set t_release = 3 * half %}
+{% set t_rise = 4 * half %}
+{% set t_fall = 5 * half %}
+{% set t_stop = 6 * half %}
+{% set edge = half / 1000 %}
+{% macro n(value) %}{{ '%.9g' % value }}{% endmacro %}
+
+* beta_min = {{ beta_min }} and the {{ '%g' % (cl * 1e12) }} pF load (2 pF of integrator load plus the 2 pF
+* that VOUT must drive) are assumed until synthesis reports them.
+* Events fall on half clock periods: EN rises at 1, reset opens at 3, the
+* output steps up by {{ (step * 1000) | int }} mV at 4 and back at 5, and the run ends at 6.
+
+* supplies and bias
+Vdd   VDD 0 {vdd}
+Vss   VSS 0 0
+Vinp  INP 0 {{ n(vcm) }}
+Ven   EN  0 dc {vdd} pwl(0 0 {{ n(t_en) }} 0 {{ n(t_en + edge) }} {vdd})
+Ibias 0 IBIAS dc {{ n(c.ibias_ua * 1e-6) }} pwl(0 0 {{ n(t_en) }} 0 {{ n(t_en + edge) }} {{ n(c.ibias_ua * 1e-6) }})
+
+Xdut INP INN OUT IBIAS EN VDD VSS miller_ota
+
+* load and charge-transfer network
+CL    OUT VSS {{ n(cl) }}
+Vloop OUT FB  dc 0 ac 1
+Cf    FB  INN {{ n(cf) }}
+Cs    CS  VS  {{ n(cs) }}
+Vs    VS  0   dc {{ n(vcm) }} pwl(0 {{ n(vcm) }} {{ n(t_rise) }} {{ n(vcm) }} {{ n(t_rise + edge) }} {{ n(vcm - step * cf / cs) }} {{ n(t_fall) }} {{ n(vcm - step * cf / cs) }} {{ n(t_fall + edge) }} {{ n(vcm) }})
+
+* Rrst closes the loop at beta = 1 (reset) and Rsel connects the sampling
+* capacitor, each 1 Ohm at a control of 1 and 1e15 Ohm at 0. They are
+* behavioural resistors because ngspice's sw element ignores its control in an
+* AC run. The DC values of the controls serve the AC runs and the PWL values
+* the transient. Rdc is lowered to 1 GOhm only for the charge-transfer AC run,
+* where it sets the operating point against the gate leakage of the input pair.
+Rrst  FB  INN r = 'pow(10, 15 - 15 * v(rst))'
+Rsel  INN CS  r = 'pow(10, 15 - 15 * v(sel))'
+Vrst  RST 0 dc 1 pwl(0 1 {{ n(t_release) }} 1 {{ n(t_release + edge) }} 0)
+Vsel  SEL 0 dc 0 pwl(0 1 {{ n(t_stop) }} 1)
+Rdc   FB  INN 1e15
+
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7
+
+.control
+set num_threads=1
+echo "beta_min {{ beta_min }}" > ota_setup.txt
+echo "vcm {{ vcm }}" >> ota_setup.txt
+echo "step_v {{ step }}" >> ota_setup.txt
+
+* power-down, wake-up in reset, then one rising and one falling step
+tran {{ n(edge) }} {{ n(t_stop) }} 0 {{ n(edge / 2) }}
+meas tran idd_off avg i(vdd) from={{ n(0.5 * half) }} to={{ n(t_en) }}
+meas tran idd_on avg i(vdd) from={{ n(t_release - 0.5 * half) }} to={{ n(t_release) }}
+let idd_ua = -idd_on * 1e6
+let idd_off_na = -idd_off * 1e9
+print idd_ua idd_off_na
+wrdata ota_tran.dat v(out) v(vs)
+
+* loop gain at beta = 1
+ac dec 20 0.1 100meg
+let loop = -v(out) / v(fb)
+let gain_db = db(loop[0])
+print gain_db
+wrdata ota_unity.dat loop
+
+* loop gain in charge-transfer feedback
+alter vrst dc = 0
+alter vsel dc = 1
+alter rdc = 1e9
+ac dec 20 0.1 100meg
+let loop = -v(out) / v(fb)
+wrdata ota_transfer.dat loop
+
+* gain against output level, input common mode held at VCM
+alter vrst dc = 1
+alter vsel dc = 0
+alter rdc = 1e15
+op
+let offset_mv = (v(inn) - v(inp)) * 1e3
+print offset_mv
+echo "# output level" > ota_swing_dc.dat
+echo "# frequency, loop gain" > ota_swing_ac.dat
+set appendwrite
+foreach level{% for step_mv in range(-450, 451, 10) %} {{ '%.2f' % (step_mv / 1000) }}{% endfor %}
+
+  alter vloop dc = $level
+  op
+  let level = v(out)
+  wrdata ota_swing_dc.dat level
+  ac lin 1 0.1 0.1
+  let loop = -v(out) / v(fb)
+  wrdata ota_swing_ac.dat loop
+end
+.endc
+.end

@@ -1,0 +1,391 @@
+# ---------------------------------------------------------------------------
+# test_post_ota.py  ota testbench post-processing on synthetic data
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from erisc.post import ota
+
+ROOT = Path(__file__).resolve().parent.parent
+BETA = 0.3
+VCM = 0.6
+STEP = 0.15
+
+
+# ---------------------------------------------------------------------------
+# synthetic responses
+# ---------------------------------------------------------------------------
+
+def sweep(points_per_decade=20, start=0.1, stop=1e8):
+    decades = math.log10(stop / start)
+    return start * 10 ** (np.arange(int(decades * points_per_decade) + 1) / points_per_decade)
+
+
+def two_pole(frequency, gain, pole1, pole2):
+    return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+
+
+def two_pole_crossing(gain, pole1, pole2):
+    """Exact 0 dB crossing and phase margin of a two-pole loop, by bisection on |T| = 1."""
+    low, high = pole1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = gain / math.sqrt((1 + (middle / pole1) ** 2) * (1 + (middle / pole2) ** 2))
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+    margin = 180 - math.degrees(math.atan(crossing / pole1) + math.atan(crossing / pole2))
+    return crossing, margin
+
+
+def second_pole_for_margin(gain, pole1, margin):
+    """The second pole that gives a two-pole loop exactly this phase margin."""
+    low, high = pole1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        _, found = two_pole_crossing(gain, pole1, middle)
+        low, high = (low, middle) if found > margin else (middle, high)
+    return math.sqrt(low * high)
+
+
+def shaped_loop(frequency, crossings):
+    """A loop gain that falls through 0 dB at each (frequency, margin) given, and rises again between."""
+    corners = [(math.log10(frequency[0]), 40.0)]
+    for k, (crossing, _) in enumerate(crossings):
+        if k:
+            previous = math.log10(crossings[k - 1][0])
+            corners.append((previous + 0.3, -6.0))
+            corners.append(((previous + math.log10(crossing)) / 2, 10.0))
+        corners += [(math.log10(crossing) - 0.15, 3.0), (math.log10(crossing) + 0.15, -3.0)]
+    corners.append((math.log10(frequency[-1]), -60.0))
+    log_f = np.log10(frequency)
+    magnitude_db = np.interp(log_f, *zip(*corners))
+    phase = np.interp(log_f, [log_f[0]] + [math.log10(f) for f, _ in crossings], [0.0] + [margin - 180.0 for _, margin in crossings])
+    return 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+
+
+def settling_wave(time, steps, initial=VCM):
+    """Exponential steps (start, step in volts, tau); the output of a single-pole loop."""
+    output = np.full_like(time, initial)
+    level = initial
+    for start, step, tau in steps:
+        after = time >= start
+        output[after] = level + step * (1 - np.exp(-(time[after] - start) / tau))
+        level += step
+    return output
+
+
+def drive_for(time, starts, edge=62.5e-9):
+    drive = np.full_like(time, VCM)
+    for k, start in enumerate(starts):
+        level = VCM - 0.064 if k % 2 == 0 else VCM
+        previous = drive[time < start][-1] if np.any(time < start) else VCM
+        ramp = (time >= start) & (time < start + edge)
+        drive[ramp] = previous + (level - previous) * (time[ramp] - start) / edge
+        drive[time >= start + edge] = level
+    return drive
+
+
+def tau_for(settle):
+    return settle / math.log(1 / ota.SETTLE_BAND)
+
+
+# ---------------------------------------------------------------------------
+# loop gain
+# ---------------------------------------------------------------------------
+
+def test_single_pole_loop_crossing_and_margin():
+    frequency = sweep()
+    crossing, margin = ota.unity_figures(frequency, 1000 / (1 + 1j * frequency / 100))
+    assert crossing == pytest.approx(100 * math.sqrt(1000**2 - 1), rel=2e-3)
+    assert margin == pytest.approx(90.057, abs=0.1)
+
+
+@pytest.mark.parametrize("margin", [59.8, 60.2])
+def test_phase_margin_either_side_of_60(margin):
+    frequency = sweep()
+    pole2 = second_pole_for_margin(3000, 200, margin)
+    _, found = ota.unity_figures(frequency, two_pole(frequency, 3000, 200, pole2))
+    assert found == pytest.approx(margin, abs=0.1)
+    assert (found >= 60) == (margin >= 60)
+
+
+@pytest.mark.parametrize("gbw_khz", [362.0, 372.0])
+def test_gbw_either_side_of_its_limit(gbw_khz):
+    frequency = sweep()
+    crossing = BETA * gbw_khz * 1e3
+    loop = 1e4 / (1 + 1j * frequency / (crossing / 1e4))
+    found, _ = ota.unity_figures(frequency, loop)
+    found_khz = found / BETA / 1e3
+    assert found_khz == pytest.approx(gbw_khz, rel=2e-3)
+    assert (found_khz >= 110 / BETA) == (gbw_khz >= 110 / BETA)
+
+
+def test_two_pole_loop_matches_exact_crossing():
+    frequency = sweep()
+    crossing, margin = two_pole_crossing(2000, 300, 1.1e6)
+    found, found_margin = ota.unity_figures(frequency, two_pole(frequency, 2000, 300, 1.1e6))
+    assert found == pytest.approx(crossing, rel=2e-3)
+    assert found_margin == pytest.approx(margin, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [((1.23e5, 70.0), (1.37e6, 40.0)), ((1.23e5, 40.0), (1.37e6, 70.0))])
+def test_first_crossing_and_least_margin(first, second):
+    frequency = sweep()
+    crossing, margin = ota.unity_figures(frequency, shaped_loop(frequency, [first, second]))
+    assert crossing == pytest.approx(first[0], rel=1e-2)
+    assert margin == pytest.approx(min(first[1], second[1]), abs=0.5)
+
+
+def test_no_crossing_is_refused():
+    frequency = sweep()
+    with pytest.raises(ota.PostError, match="never falls"):
+        ota.unity_figures(frequency, 1e4 / (1 + 1j * frequency / 1e9))
+
+
+def test_loop_below_unity_everywhere_is_refused():
+    frequency = sweep()
+    with pytest.raises(ota.PostError, match="never falls"):
+        ota.unity_figures(frequency, 0.5 / (1 + 1j * frequency / 100))
+
+
+def test_positive_feedback_is_refused():
+    frequency = sweep()
+    with pytest.raises(ota.PostError, match="not negative"):
+        ota.unity_figures(frequency, -1000 / (1 + 1j * frequency / 100))
+
+
+# ---------------------------------------------------------------------------
+# settling
+# ---------------------------------------------------------------------------
+
+HALF = 62.5e-6
+TIME = np.linspace(0, 3 * HALF, 30001)
+STARTS = [HALF, 2 * HALF]
+
+
+@pytest.mark.parametrize("settle_us", [9.9, 10.1])
+def test_settling_either_side_of_10_us(settle_us):
+    tau = tau_for(settle_us * 1e-6)
+    output = settling_wave(TIME, [(HALF, STEP, tau), (2 * HALF, -STEP, tau)])
+    steps = ota.settling(TIME, output, drive_for(TIME, STARTS), STEP)
+    worst = max(seconds for seconds, _, _ in steps) * 1e6
+    assert worst == pytest.approx(settle_us, abs=0.02)
+    assert (worst <= 10) == (settle_us <= 10)
+    assert all(settled for _, settled, _ in steps)
+
+
+@pytest.mark.parametrize("rise_us, fall_us", [(4.0, 8.0), (8.0, 4.0)])
+def test_settling_takes_the_slower_step(rise_us, fall_us):
+    output = settling_wave(TIME, [(HALF, STEP, tau_for(rise_us * 1e-6)), (2 * HALF, -STEP, tau_for(fall_us * 1e-6))])
+    steps = ota.settling(TIME, output, drive_for(TIME, STARTS), STEP)
+    assert [seconds * 1e6 for seconds, _, _ in steps] == pytest.approx([rise_us, fall_us], abs=0.02)
+    assert [step > 0 for _, _, step in steps] == [True, False]
+
+
+def test_settling_takes_the_last_exit_from_the_band():
+    band = ota.SETTLE_BAND * STEP
+    start = int(np.searchsorted(TIME, HALF))
+    relative = TIME - TIME[start]
+    output = np.full_like(TIME, VCM)
+    output[start + 1:] = VCM + STEP
+    output[start + 1:][relative[start + 1:] < 2e-6] = VCM + STEP - 3 * band
+    output[start + 1:][(relative[start + 1:] >= 3e-6) & (relative[start + 1:] < 6e-6)] = VCM + STEP + 2 * band
+    seconds, settled, _ = ota.settling_time(TIME, output, TIME[start], 2 * HALF, STEP)
+    assert settled
+    assert seconds == pytest.approx(6e-6, abs=2 * (TIME[1] - TIME[0]))
+
+
+def test_a_drifting_output_never_settles():
+    output = np.where(TIME >= HALF, VCM + STEP * (TIME - HALF) / HALF, VCM)
+    seconds, settled, _ = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP)
+    assert not settled
+    assert seconds == pytest.approx(HALF, rel=1e-3)
+
+
+def test_a_dead_output_never_settles():
+    output = np.full_like(TIME, 0.0)
+    seconds, settled, _ = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP)
+    assert not settled
+    assert seconds == pytest.approx(HALF, rel=1e-3)
+
+
+def test_a_step_source_that_never_moves_is_refused():
+    with pytest.raises(ota.PostError, match="never moves"):
+        ota.settling(TIME, np.full_like(TIME, VCM), np.full_like(TIME, VCM), STEP)
+
+
+# ---------------------------------------------------------------------------
+# swing
+# ---------------------------------------------------------------------------
+
+LEVELS = VCM + np.arange(-0.45, 0.4501, 0.01)
+
+
+def gain_curve(high, low, peak_db=68.0):
+    """Gain against output level that crosses the 60 dB floor at VCM + high and VCM - low."""
+    gain = np.full_like(LEVELS, peak_db)
+    upper = LEVELS > VCM
+    gain[upper] = peak_db - (peak_db - ota.SWING_FLOOR_DB) * ((LEVELS[upper] - VCM) / high) ** 4
+    lower = LEVELS < VCM
+    gain[lower] = peak_db - (peak_db - ota.SWING_FLOOR_DB) * ((VCM - LEVELS[lower]) / low) ** 4
+    return gain
+
+
+@pytest.mark.parametrize("edge_mv", [295.0, 305.0])
+def test_swing_either_side_of_300_mv(edge_mv):
+    high, low = ota.swing(LEVELS, gain_curve(edge_mv / 1e3, 0.40), VCM)
+    assert high * 1e3 == pytest.approx(edge_mv, abs=1.0)
+    assert (min(high, low) * 1e3 >= 300) == (edge_mv >= 300)
+
+
+@pytest.mark.parametrize("high_mv, low_mv", [(320.0, 380.0), (380.0, 320.0)])
+def test_swing_sides_are_kept_apart(high_mv, low_mv):
+    high, low = ota.swing(LEVELS, gain_curve(high_mv / 1e3, low_mv / 1e3), VCM)
+    assert high * 1e3 == pytest.approx(high_mv, abs=1.0)
+    assert low * 1e3 == pytest.approx(low_mv, abs=1.0)
+
+
+def test_swing_with_low_gain_at_vcm_is_zero():
+    assert ota.swing(LEVELS, gain_curve(0.3, 0.3, peak_db=58.0), VCM) == (0.0, 0.0)
+
+
+def test_swing_beyond_the_sweep_is_its_extent():
+    high, low = ota.swing(LEVELS, np.full_like(LEVELS, 70.0), VCM)
+    assert high == pytest.approx(LEVELS[-1] - VCM)
+    assert low == pytest.approx(VCM - LEVELS[0])
+
+
+def test_swing_sweep_off_vcm_is_refused():
+    with pytest.raises(ota.PostError, match="straddle"):
+        ota.swing(LEVELS + 1.0, np.full_like(LEVELS, 70.0), VCM)
+
+
+# ---------------------------------------------------------------------------
+# files and command line
+# ---------------------------------------------------------------------------
+
+def write_rows(path, rows, header=None):
+    lines = [header] if header else []
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, settle_us=6.0, gbw_khz=500.0, margin=65.0, swing_mv=350.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ota_setup.txt").write_text(f"beta_min {BETA}\nvcm {VCM}\nstep_v {STEP}\n")
+
+    frequency = sweep()
+    pole2 = second_pole_for_margin(3000, 200, margin)
+    unity = two_pole(frequency, 3000, 200, pole2)
+    write_rows(folder / "ota_unity.dat", zip(frequency, unity.real, unity.imag))
+
+    transfer = 1e4 / (1 + 1j * frequency / (BETA * gbw_khz * 1e3 / 1e4))
+    write_rows(folder / "ota_transfer.dat", zip(frequency, transfer.real, transfer.imag))
+
+    tau = tau_for(settle_us * 1e-6)
+    output = settling_wave(TIME, [(HALF, STEP, tau), (2 * HALF, -STEP, tau)])
+    drive = drive_for(TIME, STARTS)
+    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME, drive))
+
+    gain = 10 ** (gain_curve(swing_mv / 1e3, 0.42) / 20)
+    write_rows(folder / "ota_swing_dc.dat", zip(np.full_like(LEVELS, 1.2), LEVELS), "# output level")
+    write_rows(folder / "ota_swing_ac.dat", zip(np.full_like(LEVELS, 0.1), gain, 0 * gain), "# frequency, loop gain")
+    return folder
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, "-m", "erisc.post.ota"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    values = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return done.returncode, values, done.stderr
+
+
+def test_complete_run_prints_every_figure(tmp_path):
+    code, values, _ = run_post(write_run(tmp_path / "run"))
+    assert code == 0
+    assert values["settle_us"] == pytest.approx(6.0, abs=0.02)
+    assert values["gbw_khz"] == pytest.approx(500.0, rel=3e-3)
+    assert values["pm_deg"] == pytest.approx(65.0, abs=0.1)
+    assert values["swing_mv"] == pytest.approx(350.0, abs=1.0)
+    assert values["swing_low_mv"] == pytest.approx(420.0, abs=1.0)
+    assert values["settled"] == 1
+
+
+@pytest.mark.parametrize("name, figure", [
+    ("ota_unity.dat", "pm_deg"),
+    ("ota_transfer.dat", "gbw_khz"),
+    ("ota_tran.dat", "settle_us"),
+    ("ota_swing_ac.dat", "swing_mv"),
+    ("ota_swing_dc.dat", "swing_mv"),
+])
+def test_missing_file_fails_and_prints_no_figure(tmp_path, name, figure):
+    folder = write_run(tmp_path / "run")
+    (folder / name).unlink()
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert figure not in values
+    assert name in message
+
+
+@pytest.mark.parametrize("name, figure, damage", [
+    ("ota_unity.dat", "pm_deg", "1.0 2.0 garbage\n"),
+    ("ota_transfer.dat", "gbw_khz", "1.0 2.0\n"),
+    ("ota_tran.dat", "settle_us", "1e-3 nan 1e-3 0.6\n"),
+    ("ota_swing_ac.dat", "swing_mv", "0.1 1000 0\n"),
+])
+def test_garbled_file_fails_and_prints_no_figure(tmp_path, name, figure, damage):
+    folder = write_run(tmp_path / "run")
+    with open(folder / name, "a") as stream:
+        stream.write(damage)
+    code, values, _ = run_post(folder)
+    assert code != 0
+    assert figure not in values
+
+
+def test_missing_setup_value_fails(tmp_path):
+    folder = write_run(tmp_path / "run")
+    (folder / "ota_setup.txt").write_text(f"beta_min {BETA}\nvcm {VCM}\n")
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert values == {}
+    assert "step_v" in message
+
+
+def test_transfer_loop_without_crossing_fails(tmp_path):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep()
+    flat = 0.5 + 0 * frequency
+    write_rows(folder / "ota_transfer.dat", zip(frequency, flat, 0 * flat))
+    code, values, _ = run_post(folder)
+    assert code != 0
+    assert "gbw_khz" not in values
+    assert "pm_deg" in values
+
+
+def test_never_settled_prints_the_window_as_a_failing_figure(tmp_path):
+    folder = write_run(tmp_path / "run")
+    output = np.where(TIME >= HALF, VCM + STEP * (TIME - HALF) / HALF, VCM)
+    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME, drive_for(TIME, STARTS)))
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["settled"] == 0
+    assert values["settle_us"] > 10
+
+
+def test_no_run_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, "-m", "erisc.post.ota"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert done.stdout == ""

@@ -1,0 +1,196 @@
+# Layout of tgate and miller_ota
+
+## 1. Generators
+
+Both cells are drawn with klayout.db under `klayout -zz` from the rendered
+cell netlist, so a size changed in the design file changes the netlist and
+the layout together. The command is
+
+    erisc layout design/ecg_lpf.toml --cell NAME
+
+which reads build/netlist/cells/NAME.spice and writes build/gds/NAME.gds
+with one top cell named NAME. Every sg13_lv_nmos, sg13_lv_pmos and cap_cmim
+line of the `.subckt` is drawn with its own w, l and ng. The placement plan
+of each cell lists the devices of each type in order, and a device that the
+netlist holds beyond the plan (MZ, for example) is placed after them. The
+generator exits non-zero with a message for an unknown cell, a missing
+netlist, a line it cannot read, an element other than those three models,
+an `m` other than 1, a device of the plan that the netlist lacks, and
+devices of one type whose bodies are not all on one net.
+
+## 2. Common structure
+
+### 2.1 Devices
+
+Every MOS is the kit's SG13_dev PCell, flattened into a cell named
+CELL_DEVICE, with a gate strap added on one side of the Activ. The strap
+joins the fingers in GatPoly, carries one contact per finger and a Metal1
+bar that ends in a Via1 0.4 um left of the Activ. Each S/D strip carries a
+Via1 at mid-finger. Below 0.3 um of finger width the PCell draws a dog-bone
+Activ and stops the gate short of the strap, so each such gate is extended
+up to the strap. The S/D Metal1 pad reaches 0.07 um further away from the
+gate than towards it, so a 0.3 um finger still meets the Metal1 minimum
+area.
+
+### 2.2 Rows and channels
+
+Devices are placed in rows, NMOS rows below and PMOS rows above, all left
+aligned. A row is filled in plan order to about the same length as the
+others, and the number of rows of a type is its total length divided by the
+row limit of the cell, rounded up. A multi-finger device that a fold falls
+into is split at its fingers into parallel devices (M7_1, M7_2 and so on),
+which LVS merges again. A group of the plan (a matched pair) is never split
+or folded apart.
+
+Rows are stacked in pairs that face a shared routing channel. The lower row
+of a pair is placed as drawn with its gate strap up, and the upper row is
+mirrored with its gate strap down. An odd NMOS row is the last NMOS pair
+with no upper row, and an odd PMOS row is the first PMOS pair with no lower
+row, so a single NMOS row and a single PMOS row share one channel. Every
+device terminal is brought into its channel on its own vertical Metal2
+stub and ends on the Metal3 track of its net. Each row has its own band of
+tracks in the channel, so stubs from two rows never cross. Where two pairs
+of one type meet back to back, a tie bar of that type is placed between
+them.
+
+A net that meets more than one band, more than one tie landing or a
+capacitor plate gets a vertical Metal4 spine to the right of the rows, with
+a Via3 on each of its tracks and a stacked via down to each tie landing.
+The layers are used as listed below.
+
+| layer     | use                                                        |
+|-----------|------------------------------------------------------------|
+| Metal1    | S/D strips, gate bars, tie rings and bars                  |
+| Metal2    | one vertical stub per device terminal                      |
+| Metal3    | one horizontal track per net in each band                  |
+| Metal4    | one vertical spine per net that joins two or more places   |
+| Metal5    | capacitor bottom plate and its strap                       |
+| TopMetal1 | capacitor top plate and its strap                          |
+
+The drawn dimensions are given below.
+
+| item                                   | value            |
+|----------------------------------------|------------------|
+| Metal2 stub width                      | 0.20 um          |
+| Metal3 track width, pitch              | 0.26 um, 0.60 um |
+| Metal4 spine width, pitch              | 0.26 um, 0.80 um |
+| Activ gap between devices of a row     | 1.0 um           |
+| tie Activ width, Metal1 width          | 0.36 um, 0.28 um |
+| contact pitch along a tie              | about 0.5 um     |
+| NWell beyond the ntap Activ            | 0.24 um          |
+| TopMetal1 strap width                  | 1.64 um          |
+
+## 3. tgate
+
+The tgate is drawn with a row limit of 20 um, so at the present sizes MN
+forms the NMOS row and MP the PMOS row, facing one channel. A ptap bar along
+the bottom ties the substrate to VSS, and an ntap bar along the top ties the
+n-well to VDD. The n-well covers the PMOS row and the ntap bar over the full
+width of the cell. A and B meet both bands and have spines. When folding
+adds bars, the tie net gets a spine that lands on every bar of its kind.
+The ports are labelled as listed below.
+
+| port | label layer | labelled on      |
+|------|-------------|------------------|
+| A    | Metal4      | spine            |
+| B    | Metal4      | spine            |
+| C    | Metal3      | NMOS band track  |
+| CB   | Metal3      | PMOS band track  |
+| VDD  | Metal1      | ntap bar         |
+| VSS  | Metal1      | ptap bar         |
+
+## 4. miller_ota
+
+The NMOS plan is M8, MN1, M5, the pair M1/M2, M7, MN2 and MIN, and the PMOS
+plan is MP1, the pair M3/M4, MP2, M6 and MIP. The matched pairs are placed
+side by side in one row and the same orientation. The row limit is 40 um.
+At the present sizes this gives the rows listed below, from the bottom up.
+
+| row | facing | devices (fingers)                       | band, bottom track first         |
+|-----|--------|-----------------------------------------|----------------------------------|
+| N1  | up     | M8 (1), MN1 (1), M5 (1), M1 (2), M2 (2) | VSS IBIAS ENB tail INN d1 INP x1 |
+| N2  | down   | M7_1 (4)                                | VSS IBIAS OUT                    |
+| N3  | up     | M7_2 (4)                                | VSS IBIAS OUT                    |
+| N4  | down   | M7_3 (4), MN2 (1), MIN (1)              | VSS IBIAS OUT ENB EN             |
+| P1  | down   | MP1, M3, M4, MP2, M6 (17), MIP          | VDD EN d1 x1 OUT ENB             |
+
+A ptap bar lies between N2 and N3. The PMOS rows are enclosed by a closed,
+contacted ntap ring tied to VDD, and the n-well covers the ring and
+everything inside it. A closed, contacted ptap ring tied to VSS encloses
+all rows, channels and spines and the n-well, with 1 um of substrate between
+the n-well and the ring. The ptap bars between NMOS pairs run into the ring
+on both sides. The spines, from left to right, are VSS, IBIAS, ENB, d1, EN,
+VDD, OUT and x1. The VSS spine lands on the bottom edge of the ptap ring and
+the VDD spine on the bottom edge of the ntap ring. The ports are labelled as
+listed below.
+
+| port  | label layer | labelled on |
+|-------|-------------|-------------|
+| INP   | Metal3      | N1 track    |
+| INN   | Metal3      | N1 track    |
+| OUT   | Metal4      | spine       |
+| IBIAS | Metal4      | spine       |
+| EN    | Metal4      | spine       |
+| VDD   | Metal4      | spine       |
+| VSS   | Metal4      | spine       |
+
+The Miller capacitor XCC is one cmim PCell placed to the right of the ptap
+ring, outside it, and centred on it in height. Its top plate (the first node
+of the cap_cmim line, x1) is reached from the x1 spine through Via4,
+TopVia1 and a TopMetal1 strap into the top plate. Its bottom plate (OUT) is
+reached from the OUT spine by a Metal5 strap into the plate edge, 1.6 um
+below the top-plate pad. The capacitor nets always take the rightmost
+spines, bottom plate before top plate.
+
+The rows, bands and spine order follow from the sizes and the plan, so they
+change when a size changes or a device is added.
+
+## 5. Sign-off
+
+Both cells were checked from the project root with a scratch configuration
+(build/scratch/layout_dev.toml, cells tgate and miller_ota, layouts from
+build/gds and schematics from build/netlist/cells) by
+
+    signoff run build/scratch/layout_dev.toml --only drc,lvs,pex -v
+
+on the sizes of design/ecg_lpf.toml (MN and MP 0.3/0.5 um, XCC 20 by 20 um,
+M7 7.68/8 um in 12 fingers). The results are given below.
+
+| cell       | drc          | lvs                          | area       | wiring   |
+|------------|--------------|------------------------------|------------|----------|
+| tgate      | no violation | 2 devices and 6 ports match  | 42.3 um2   | 3.42 fF  |
+| miller_ota | no violation | 15 devices and 7 ports match | 2313.1 um2 | 180.3 fF |
+
+The tgate measures 5.19 um by 8.15 um and the op-amp 74.8 um by 30.9 um, of
+which the capacitor with its plate margin takes 21.2 um by 21.2 um. The
+wiring figure is the total extracted capacitance between nets. Summed over
+the pairs that hold each net, the op-amp carries 96.2 fF on VSS, 79.2 fF on
+IBIAS (the gate tracks of the split M7), 49.6 fF on OUT, 28.9 fF on x1 and
+19.7 fF on d1.
+
+The op-amp was also drawn with the tail device M5 at a quarter of its width
+(w = 0.24 um, one finger), rendered from a copy of the design file, and
+checked from a second scratch configuration (build/scratch/layout_fault.toml)
+with the same command. It passed drc and lvs with 15 devices and 7 ports
+matching (2314.9 um2, 179.8 fF).
+
+## 6. Limitations
+
+- The capacitor sits outside the ptap ring and over bare substrate, with no
+  shield under its bottom plate.
+- Every spine lies to the right of the rows, so tracks run the length of
+  the row, and a net that appears in every band (VSS, IBIAS) has a track in
+  each.
+- The matched pairs are side by side, not interdigitated or common-centroid,
+  and carry no dummies. Their drains run on different tracks (d1 and x1),
+  so their drain wiring differs.
+- The segments of a split device face alternately up and down, and sit in
+  different rows.
+- The n-well of the op-amp spans the spine region, because the VDD spine
+  lands on the ntap ring there.
+- One body net is drawn per device type (the ptap and the ntap net). A
+  device with its body on another net is refused.
+- Antenna rules are not part of sign-off. The kit's antenna deck, run as
+  `python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+  --path=build/gds/NAME.gds --topcell=NAME --antenna_only`, found no
+  violation on either cell of section 5.

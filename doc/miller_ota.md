@@ -1,0 +1,300 @@
+# miller_ota two-stage Miller op-amp
+
+## 1. Design
+
+miller_ota is the op-amp of every integrator in the filter. The first stage
+is an NMOS differential pair (M1 on INN, M2 on INP) with tail M5 and a PMOS
+mirror load (M3 diode, M4 output on x1). The second stage is the PMOS
+common-source device M6 with the NMOS sink M7, compensated by the Miller
+capacitor XCC (cap_cmim, top plate on x1). M8 is the diode that takes the
+bias current flowing into IBIAS, and M5 and M7 mirror it. No nulling
+resistor is used (section 4.3).
+
+When EN is low, the inverter MIN/MIP drives ENB high. MP1 and MP2 then pull
+d1 and x1 to VDD, so M3, M4 and M6 are off, MN1 pulls IBIAS to VSS, so M5,
+M7 and M8 are off, and MN2 parks OUT at VSS. No static path remains, and
+the power-down current is leakage only (section 6).
+
+The ports are listed below.
+
+| port  | direction | function                                            |
+|-------|-----------|-----------------------------------------------------|
+| INP   | in        | non-inverting input (gate of M2)                    |
+| INN   | in        | inverting input (gate of M1)                        |
+| OUT   | out       | output, parked at VSS in power-down                 |
+| IBIAS | in        | bias current into the diode M8, 0.1 uA              |
+| EN    | in        | high for active operation, low for power-down       |
+| VDD   | supply    | 1.2 V nominal                                       |
+| VSS   | supply    | ground and substrate                                |
+
+The bias current is the design file's `ibias_ua`. The bias_gen cell will
+supply it, so six op-amps take 0.6 uA of the 1.5 uA bias budget (erisc
+architecture, section 6).
+
+## 2. Targets and assumptions
+
+The targets are design targets of the erisc architecture, section 2.1. Each
+is held at all four corners by a project row of the ota testbench, except
+the 1.7 uA budget, which is stated at tt and is held there.
+
+| row            | figure       | target              | reason                                   |
+|----------------|--------------|---------------------|------------------------------------------|
+| ota_gain       | ota.gain_db  | ≥ 60 dB             | integrator gain error below 0.1 %        |
+| ota_gbw        | ota.gbw_khz  | ≥ 366.7 kHz         | 110 kHz / beta_min, tau ≤ 1.45 us        |
+| ota_pm         | ota.pm_deg   | ≥ 60 deg            | stable in reset, beta = 1                |
+| ota_settle     | ota.settle_us| ≤ 10 us             | a small part of the 62.5 us half period  |
+| ota_swing      | ota.swing_mv | ≥ 300 mV            | signal levels, VCM ± 300 mV              |
+| ota_idd        | ota.idd_ua   | ≤ 1.7 uA at tt      | current budget of six op-amps            |
+| ota_idd_window | ota.idd_ua   | 1.40 to 1.58 uA     | predicted current ± 6 % (DR-10)          |
+
+Synthesis does not exist yet, so two quantities are assumed, and each row
+says so:
+- beta_min = 0.3, the smallest feedback factor expected of an integrator
+  (the architecture expects 0.3 to 0.6).
+- A load of 4 pF on every op-amp. This is 2 pF of assumed largest integrator
+  load plus the 2 pF that the filter's VOUT port must drive. The last
+  op-amp drives VOUT, so every op-amp is held to the larger load.
+
+VCM is 0.6 V at every corner, including the 1.08 V corners.
+
+## 3. Device sizes
+
+The sizes are those of the design file. The currents and gm/ID are read from
+the tt operating point of the testbench (beta = 1, OUT at VCM).
+
+| device | function          | W (um) | L (um) | fingers | ID (nA) | gm/ID (1/V) |
+|--------|-------------------|--------|--------|---------|---------|-------------|
+| M1, M2 | input pair        | 3.0    | 4.0    | 2       | 77      | 29          |
+| M3, M4 | mirror load       | 1.6    | 0.5    | 1       | 77      | 28          |
+| M5     | tail              | 0.96   | 8.0    | 1       | 154     | 17          |
+| M6     | second stage      | 27.2   | 0.5    | 17      | 1322    | 29          |
+| M7     | second-stage sink | 7.68   | 8.0    | 12      | 1322    | 17          |
+| M8     | bias diode        | 0.64   | 8.0    | 1       | 100     | 17          |
+| MP1, MP2, MN1, MN2, MIN | power-down | 0.5 | 0.13 | 1   | off     |             |
+| MIP    | power-down        | 1.0    | 0.13   | 1       | off     |             |
+| XCC    | Miller capacitor  | 20     | 20     |         |         |             |
+
+XCC is 0.603 pF at cap_typ (1.5 fF/um2 and 40 aF/um of edge), and 10 %
+more or less at cap_wcs and cap_bcs.
+
+The NMOS mirror devices share one finger width (0.64 um at L = 8 um for M7
+and M8, 0.96 um for M5), so the ratios are 1.5 for the tail and 12 for the
+sink. A quarter of M5 with the same finger count is still a legal device
+(0.24 um, on the 10 nm grid), which the planted fault of section 8 needs.
+M6 is 17 times M4 in width at the same length, and it carries 17.2 times the
+current of M4, so x1 sits at the level of d1 and the systematic offset is
+0.01 mV at tt.
+
+## 4. Hand calculation
+
+### 4.1 Choice of gm/ID
+
+The supply budget and the 4 pF load set the design. The input pair, the
+load and M6 run in weak inversion (gm/ID of 28 to 29) to get the most
+transconductance per ampere. The mirror devices run at gm/ID = 17, at
+150 nA/um and L = 8 um, where their Vdsat is small enough for the tail at
+1.08 V and their mirror error is predictable.
+
+The lengths follow from an ngspice sweep of both devices at Vds = 0.4 V and
+tt. The NMOS of this kit has a low Early voltage (1.3 V at L = 2 um, 2 to
+5 V at L = 8 um), and its intrinsic gain gm/gds is only 35 to 55. The PMOS
+reaches 100 to 800. Both gain stages are therefore loaded mainly by an NMOS
+(M2 in the first, M7 in the second), so M1, M2 are 4 um long and M5, M7, M8
+are 8 um long. M3, M4 and M6 are 0.5 um long to keep the x1 node small.
+
+### 4.2 Gain
+
+The small-signal values at tt are taken from the operating point. The
+figures below give 70.9 dB, against 70.8 dB simulated.
+
+| stage  | gm (uS)   | output conductance (nS)     | gain         |
+|--------|-----------|-----------------------------|--------------|
+| first  | gm2 = 2.25 | gds2 + gds4 = 51 + 9 = 60  | 37.6, 31.5 dB |
+| second | gm6 = 37.9 | gds6 + gds7 = 89 + 317 = 406 | 93.5, 39.4 dB |
+
+### 4.3 Bandwidth, poles and phase margin
+
+The unity-gain frequency is gm2 / (2 pi Cc) = 2.25 uS / (2 pi × 0.603 pF) =
+593 kHz. In the charge-transfer feedback of the testbench the feedback
+factor is Cf / (Cf + Cs + Cin) = 0.6 / (2.0 + 0.025) = 0.296, so the loop
+crosses over near 0.296 × 593 kHz = 176 kHz, and the testbench figure
+gbw_khz (crossover / beta_min) is expected near 585 kHz.
+
+The second pole is p2 = gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL))) = 1.39 MHz,
+with C1 = 45 fF on x1 (37 fF of it is the gate of M6) and CL = 4 pF. The
+right-half-plane zero is at gm6 / (2 pi Cc) = 10.0 MHz. At beta = 1 the phase
+margin is then 90 - atan(0.593 / 1.39) - atan(0.593 / 10.0) = 63.5 deg. In
+the charge-transfer loop the crossover is lower and the load is 4.42 pF, so
+the margin is about 81 deg.
+
+A nulling resistor (MZ) was not added. The zero costs only 3.4 deg, and the
+margin is set by p2. A triode MZ would sit at the level of x1, which is
+VDD - 0.21 V at ff_hot and VDD - 0.41 V at ss_cold. An NMOS with its gate at
+EN would then have 0.21 to 0.41 V of gate voltage, near or below its
+threshold, and its resistance would move by several times across the
+corners.
+
+### 4.4 Swing, slew and settling
+
+The output swing is limited by M6 at the top and by M7 at the bottom. In
+weak inversion each keeps its gain down to about 5 UT across it, 0.155 V at
+85 C, which gives 0.925 V and 0.155 V at ss_hot, or +325 mV and -445 mV
+around VCM. The testbench figure is the excursion over which the open-loop
+gain stays at or above the 60 dB gain target (section 7).
+
+The internal slew rate is I5 / Cc = 0.154 uA / 0.603 pF = 0.26 V/us, and M7
+pulls the 4.42 pF output down at 0.30 V/us. The 150 mV step of the
+testbench moves INN by 45 mV at first, which steers most of the tail
+current, so the first few tenths of a microsecond are slew-limited and the
+rest is linear settling. The loop time constant is 1 / (2 pi × 176 kHz) =
+0.91 us, so settling to 0.1 % takes ln(1000) × 0.91 us = 6.3 us at tt.
+
+### 4.5 Input pair type
+
+The input pair is NMOS because of the headroom at 1.08 V. With both inputs
+at VCM = 0.6 V, the pair's source sits at VCM - VGS and the tail device
+needs about 4 UT (80 mV at -40 C) across it. A one-transistor ngspice deck
+at ss_cold and 1.08 V, with each pair device at 75 nA and the sizes of M1,
+gave the headroom below.
+
+| pair                     | voltage left for the tail |
+|--------------------------|---------------------------|
+| NMOS (as built)          | 299 mV                    |
+| PMOS, body at VDD        | 42 mV                     |
+| PMOS, body at its source | 50 mV                     |
+
+A PMOS pair would leave its tail in triode at ss_cold. In the op-amp itself
+the tail node sits at 297 mV at ss_cold (385 mV at tt, 390 mV at ss_hot and
+469 mV at ff_hot), read from an operating point of the testbench at each
+corner.
+
+## 5. Supply current and its window
+
+The supply current at the VDD pin is the tail current plus the second-stage
+current, because the IBIAS branch is fed from outside. The NMOS mirrors
+copy IBIAS with an error set by their drain voltages. With VA = 3.0 V (L =
+8 um, tt), VGS of M8 = 0.26 V, 0.38 V on the tail and 0.6 V on OUT, the
+prediction is
+I = 0.1 uA × (1.5 × (1 + 0.12 / 3.0) + 12 × (1 + 0.34 / 3.0)) = 1.49 uA.
+
+The window is held to this prediction ± 6 %, 1.40 to 1.58 uA, at every
+corner. The simulated current stays within -2.2 % and +0.2 % of the
+prediction over the four corners, because the testbench bias is an ideal
+0.1 uA source at every corner. The real bias_gen will scale with its rppd
+resistor and temperature (0.71 times at ss_cold and 1.31 times at ff_hot,
+as estimated in the design review of the erisc plan, DR-14), and the window
+must then follow it.
+
+## 6. Power-down
+
+The power-down current at ff_hot is 12.0 nA, of which M6 leaks 7.8 nA
+(gate and source at VDD, OUT at VSS), the M2 and M5 path 2.5 nA (INP at
+VCM) and MIN 0.9 nA. These figures come from an operating point of the
+testbench at ff_hot with EN low. Minimum-length power-down devices leak
+least in this kit, and a variant with MIN at L = 0.5 um leaked 7.3 nA in MIN
+alone.
+
+## 7. Simulation results
+
+The testbench is erisc/templates/benches/ota.sp.j2, rendered to
+build/netlist/benches/ota.sp, with the post-processing in erisc.post.ota.
+The op-amp starts in power-down with OUT parked, EN and the bias current
+step at one half clock period, and the op-amp sits in unity feedback (reset)
+until the third. A 150 mV step up at the fourth and back at the fifth is
+applied through Cs = 1.4 pF onto Cf = 0.6 pF (beta = 0.3) with the 4 pF
+load. Settling is the last exit from a band of 0.1 % of each step around its
+final value, which is the mean over the last 5 % of the half period. A step
+that is not inside the band over that time, or that reaches less than half
+of its 150 mV, prints the half period as a failing figure and settled = 0.
+
+The AC figures come from a voltage injected between OUT and the feedback
+network. gbw_khz is the first downward 0 dB crossing of the
+charge-transfer loop gain divided by beta_min, and pm_deg is the least
+margin over the downward crossings of the beta = 1 loop, in which Cs is
+disconnected so that the load is 4 pF. gain_db is the beta = 1 loop gain at
+0.1 Hz. The swing is taken from the same loop with an output level set by a
+DC shift between OUT and INN, from VCM - 450 mV to VCM + 450 mV in 10 mV
+steps, while the inputs stay at VCM. A side whose gain stays above 60 dB to
+the end of the sweep is given the sweep's extent.
+
+The figures below were made by
+`signoff sim -j 2 CONFIG ota --schematic` from the project root, with a
+scratch configuration that holds the four corners of the locked
+specification and the rows of section 2. They are on the schematic netlist.
+
+| figure               | tt    | ss_cold | ss_hot | ff_hot | target      |
+|----------------------|-------|---------|--------|--------|-------------|
+| gain_db              | 70.8  | 71.4    | 67.4   | 68.8   | ≥ 60        |
+| gbw_khz              | 545   | 640     | 427    | 502    | ≥ 366.7     |
+| fc_transfer_khz      | 164   | 192     | 128    | 151    |             |
+| pm_deg               | 65.4  | 66.6    | 66.8   | 63.9   | ≥ 60        |
+| pm_transfer_deg      | 82.1  | 82.5    | 82.6   | 81.5   |             |
+| settle_us            | 5.85  | 5.04    | 7.48   | 6.17   | ≤ 10        |
+| swing_mv             | ≥ 450 | 396     | 342    | 443    | ≥ 300       |
+| idd_ua               | 1.476 | 1.459   | 1.469  | 1.494  | 1.40 to 1.58 |
+| idd_off_na           | 0.30  | 0.01    | 1.05   | 12.0   |             |
+| offset_mv            | 0.01  | 0.03    | 0.08   | -0.01  |             |
+
+The hand calculation of section 4 agrees with the tt column within 8 % for
+gbw_khz (585 kHz), 2 deg for the phase margin, 0.1 dB for the gain, 0.5 us
+for settling and about 1 % for the current. tests/test_ota_hand.py repeats the
+GBW and current comparisons at tt on every run.
+
+## 8. Planted fault
+
+The mis_sized_tail fault puts M5 at a quarter of its width with the same
+finger count (w = 0.24 um). A copy of the design file with that change was
+rendered with `erisc netlist fault.toml --out netlist` into a scratch folder
+and simulated with `signoff sim -j 2 CONFIG ota --schematic` on a scratch
+configuration that reads that netlist. The figures are below.
+
+| figure     | tt    | ss_cold | ss_hot | ff_hot | row             |
+|------------|-------|---------|--------|--------|-----------------|
+| gbw_khz    | 187   | 148     | 115    | 222    | fails at all four |
+| settle_us  | 18.9  | 24.5    | 30.9   | 17.3   | fails at all four |
+| idd_ua     | 1.369 | 1.332   | 1.347  | 1.404  | window fails at three |
+| pm_deg     | 80.5  | 83.8    | 82.8   | 77.0   | passes          |
+| gain_db    | 70.8  | 71.7    | 67.3   | 67.7   | passes          |
+
+As the design review expected (DR-10), the fault raises the phase margin
+and keeps the gain, and it is caught by GBW, settling and, except at ff_hot,
+the current window.
+
+## 9. Further runs
+
+The bias of the testbench is fixed, so the same testbench was also run at
+three corners with the bias current scaled as a rppd-based reference would
+scale it (0.714 at ss_cold, 1.074 at ss_hot, 1.313 at ff_hot). These runs
+used a scratch copy of the design file and ngspice directly.
+
+| corner  | IBIAS (uA) | idd_ua | gbw_khz | pm_deg | settle_us |
+|---------|------------|--------|---------|--------|-----------|
+| ss_cold | 0.0714     | 1.056  | 480     | 66.7   | 6.73      |
+| ss_hot  | 0.1074     | 1.572  | 453     | 66.8   | 7.05      |
+| ff_hot  | 0.1313     | 1.935  | 635     | 63.9   | 4.75      |
+
+The crossings that the specification's ranges allow were run in the same
+way with the nominal bias. Every target was met.
+
+| crossing             | idd_ua | gain_db | pm_deg | gbw_khz | settle_us | swing_mv |
+|----------------------|--------|---------|--------|---------|-----------|----------|
+| ff, bcs, 1.08 V, 85 C | 1.494 | 67.0    | 64.1   | 495     | 6.61      | 338      |
+| ss, bcs, 1.08 V, -40 C | 1.459 | 71.4   | 63.0   | 773     | 4.01      | 396      |
+| ss, bcs, 1.08 V, 85 C | 1.469 | 67.4    | 63.3   | 515     | 5.94      | 342      |
+| ff, wcs, 1.32 V, 85 C | 1.494 | 68.8    | 67.4   | 416     | 7.83      | 443      |
+
+## 10. Limitations
+
+- beta_min and the 4 pF load are assumptions until synthesis reports them.
+- Every figure is on the schematic netlist. The layout's parasitics on x1
+  and OUT will lower the phase margin, which has 3.9 deg in hand at ff_hot.
+- The testbench bias is ideal and fixed. The current window holds the
+  op-amp's own mirror ratios, not the bias_gen's spread.
+- At ff_hot the quarter-width tail leaves the current 0.3 % inside the
+  window, so the window alone does not catch that fault there.
+- The swing figure at tt and the high side at ff_hot are the sweep's extent,
+  a lower bound.
+- No mismatch (Monte Carlo) run was made, so the offset figure is
+  systematic only.
+- The power-down current of six op-amps at ff_hot is about 72 nA, most of the
+  100 nA stretch target for the whole block.
