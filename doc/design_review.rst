@@ -66,8 +66,10 @@ measured at all.
      - Templates render into ``build/netlist``. The committed ``cells`` and
        ``benches`` are compared with that render, and headers name only the
        template and the design file.
-     - ``[[rebuilt]]`` entries of ``signoff/ecg_lpf.toml``; a stale template
-       edit shown failing in the first-cells run
+     - ``[[rebuilt]]`` entries of ``signoff/ecg_lpf.toml``. A line added to
+       the tgate template and rendered without ``make views-commit`` failed
+       the rebuilt item of ``cells/tgate.spice`` (``signoff run
+       signoff/ecg_lpf.toml --only rebuilt`` on a clean clone)
    * - DR-5
      - Faults aimed at the clock and the op-amp have no row to fail.
      - high
@@ -107,7 +109,9 @@ measured at all.
      - high
      - GBW and settling rows, and the op-amp current held inside a predicted
        window.
-     - ``ota_gbw``, ``ota_settle``, ``ota_idd_window``; mis_sized_tail fault
+     - ``ota_gbw``, ``ota_settle``, ``ota_idd_window``. The mis_sized_tail
+       fault fails all three (113.6 kHz, 31.1 us and 1.332 uA at their worst
+       corners), while the phase margin rises
    * - DR-11
      - The specification stage alone overruns the CI time on two cores.
      - high
@@ -144,7 +148,9 @@ measured at all.
      - high
      - ``make build`` renders and lays out, and leaves sign-off to ``make``.
        A faulted copy rebuilds netlist, layout and committed views together.
-     - mis_sized_tail fault with ``build = "make build views-commit"``
+     - mis_sized_tail fault with ``build = "make build views-commit"``. On
+       a patched clean clone, drc, lvs and rebuilt passed, and only the ota
+       rows failed
    * - DR-17
      - Settling in unity feedback passes an op-amp that is two to three times
        too slow in an integrator.
@@ -207,7 +213,10 @@ written. Their state is given in the last column.
        held to the last op-amp's load, 2 pF of integrator load plus the
        2 pF of VOUT, so the ota testbench loads the output with 4 pF. The
        filter testbenches place 2 pF on VOUT.
-     - ota testbench load; filter testbenches open
+     - ota testbench load. The case holds for the op-amp as sized: at
+       ff_hot on the schematic netlist the ota testbench gives 63.9 deg with
+       4 pF and 47.6 deg with 10 pF (``signoff sim --schematic`` on a
+       scratch copy of the testbench with its load changed). Filter testbenches open
    * - R2-3
      - A 400-period record gives 20 Hz bins, so tones at most 20 Hz apart
        from 100 to 160 Hz must be 100, 120, 140 and 160 Hz. Then
@@ -216,5 +225,8 @@ written. Their state is given in the last column.
      - high
      - The tone set is kept and the refusal is replaced by a check at each
        corner, outside CI, that halving every amplitude moves f3db_hz by less
-       than 0.1 Hz and atten_300_db by less than 0.1 dB.
+       than 0.1 Hz and atten_300_db by less than 0.1 dB. A short count in
+       Python, not kept in the repository, found 52 second- and third-order
+       products of the set 20, 100, 120, 140, 160 and 300 Hz on measured
+       bins.
      - open: gain testbench

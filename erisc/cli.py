@@ -46,7 +46,6 @@ def _layout(args):
     command = [
         klayout, "-zz", "-r", str(LAYOUT_MAIN),
         "-rd", f"root={Path(__file__).parent.parent.resolve()}",
-        "-rd", f"design={Path(args.design).resolve()}",
         "-rd", f"cell={args.cell}",
         "-rd", f"netlist={schematic.resolve()}",
         "-rd", f"out={out.resolve()}",

@@ -56,38 +56,27 @@ def test_unknown_device_key(design_copy):
         design_file.load(design_copy)
 
 
-@pytest.mark.parametrize("finger, accepted", [(0.15, True), (0.14, False)])
-def test_finger_width_limit(design_copy, finger, accepted):
-    text = design_copy.read_text()
+def _set_switch(path, device):
+    text = path.read_text()
     start = text.index("MN = {")
     end = text.index("}", start) + 1
-    design_copy.write_text(text[:start] + f"MN = {{ w = {2 * finger:.2f}, l = 0.5, ng = 2 }}" + text[end:])
-    if accepted:
+    path.write_text(text[:start] + f"MN = {{ {device} }}" + text[end:])
+
+
+@pytest.mark.parametrize("device, message", [
+    ("w = 0.30, l = 0.5, ng = 2", None),
+    ("w = 0.28, l = 0.5, ng = 2", "below 0.15 um"),
+    ("w = 0.505, l = 0.5, ng = 1", "10 nm grid"),
+    ("w = 1.0, l = 0.13, ng = 1", None),
+    ("w = 1.0, l = 0.12, ng = 1", "below 0.13 um"),
+    ("w = 1.0, l = 0.5, ng = 0", "whole number"),
+])
+def test_device_limits(design_copy, device, message):
+    _set_switch(design_copy, device)
+    if message is None:
         design_file.load(design_copy)
     else:
-        with pytest.raises(design_file.DesignError, match="below 0.15 um"):
-            design_file.load(design_copy)
-
-
-def test_finger_off_grid(design_copy):
-    text = design_copy.read_text()
-    start = text.index("MN = {")
-    end = text.index("}", start) + 1
-    design_copy.write_text(text[:start] + "MN = { w = 0.505, l = 0.5, ng = 1 }" + text[end:])
-    with pytest.raises(design_file.DesignError, match="10 nm grid"):
-        design_file.load(design_copy)
-
-
-@pytest.mark.parametrize("length, accepted", [(0.13, True), (0.12, False)])
-def test_length_limit(design_copy, length, accepted):
-    text = design_copy.read_text()
-    start = text.index("MN = {")
-    end = text.index("}", start) + 1
-    design_copy.write_text(text[:start] + f"MN = {{ w = 1.0, l = {length}, ng = 1 }}" + text[end:])
-    if accepted:
-        design_file.load(design_copy)
-    else:
-        with pytest.raises(design_file.DesignError, match="below 0.13 um"):
+        with pytest.raises(design_file.DesignError, match=message):
             design_file.load(design_copy)
 
 

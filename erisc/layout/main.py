@@ -120,10 +120,12 @@ def instance(circuit, number, line, path):
 
 def read_circuit(path, name):
     """The .subckt name of the netlist at path, with its MOS and cap_cmim instances."""
+    if not Path(path).is_file():
+        raise NetlistError(f"{path}: no netlist at this path")
     try:
         text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"{path}: {error.strerror or error}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: netlist cannot be read ({error})") from None
     circuit = None
     for number, line in logical_lines(text):
         words = line.split()
@@ -163,6 +165,13 @@ def main(variables):
     if missing:
         fail(f"missing -rd {', '.join(missing)}")
     root, cell, netlist, out = (variables[key] for key in ("root", "cell", "netlist", "out"))
+
+    # An old GDS is removed first, so a failed run leaves none behind for a
+    # later step to pick up.
+    if Path(out).is_dir():
+        fail(f"{out} is a folder")
+    Path(out).unlink(missing_ok=True)
+
     if root not in sys.path:
         sys.path.insert(0, root)
 

@@ -311,6 +311,9 @@ class Mim:
         self.mim = db.Region(self.cell.begin_shapes_rec(canvas.layer("MIM"))).merged().bbox()
         if self.mim.empty():
             raise LayoutError(f"{capacitor.name}: the cmim PCell drew no MIM")
+        # Both plate straps land inside the plate, 1.6 um apart.
+        if min(self.mim.width(), self.mim.height()) < CAP_SIDE_MIN:
+            raise LayoutError(f"{capacitor.name}: a side under {CAP_SIDE_MIN / 1000:g} um leaves no room for the plate straps")
 
 
 # ---------------------------------------------------------------------------
@@ -325,6 +328,9 @@ BACK_TO_TRACK = 600
 BACK_TO_WELL  = 1000
 WELL_MARGIN   = 1000
 RING_CLEAR    = 680
+CAP_TO_RING   = 1000
+CAP_GAP       = 2000
+CAP_SIDE_MIN  = 3000
 
 
 class Row:
@@ -356,9 +362,10 @@ class RowStack:
     device terminal is brought into its channel on its own Metal2 stub and
     ends on the Metal3 track of its net, in a band of tracks that serves that
     row alone. A net that meets more than one band, tie or capacitor plate
-    gets a Metal4 spine to the right of the rows. guard is "ring" (closed
-    ptap ring around everything, ntap ring around the n-well) or "bar" (tie
-    bars only).
+    gets a Metal4 spine to the right of the rows, and the capacitors stand
+    in a column right of the spines. guard is "ring" (closed ptap ring
+    around everything, capacitors included, and an ntap ring around the
+    n-well) or "bar" (tie bars only, capacitors outside them).
     """
 
     def __init__(self, canvas, circuit, nmos_plan, pmos_plan, guard, row_limit_um):
@@ -583,7 +590,9 @@ class RowStack:
                 left, right = horizontal(canvas, "Metal3", min(ends), max(ends), y, TRACK_WIDTH)
                 self._track_span.setdefault(net, (left, right, y))
 
-        # ties and wells
+        # ties, wells and capacitors
+        mims = [Mim(canvas, capacitor) for capacitor in self.circuit.capacitors]
+        column_width, column_height = self._column(mims)
         if ring:
             # ring centre lines 0.5 um clear of the device footprints and of the spine pads
             ntap_left = FOOT_LEFT - RING_CLEAR
@@ -593,8 +602,15 @@ class RowStack:
                 tap_bar(canvas, "ntap", ntap_left, ntap_right, y, inset=500)
             well = db.Box(ntap_left - half - WELL_OVER_TAP, ties["ntap"][0] - half - WELL_OVER_TAP,
                           ntap_right + half + WELL_OVER_TAP, well_top)
+
+            # capacitor column right of the n-well, inside a ptap ring grown around it
             margin = WELL_MARGIN + half
-            ptap = (well.left - margin, 0, well.right + margin, well.top + margin)
+            right, top = well.right + margin, well.top + margin
+            column_left = well.right + WELL_MARGIN
+            if mims:
+                right = column_left + column_width + CAP_TO_RING + half
+                top = max(top, column_height + 2 * (CAP_TO_RING + half))
+            ptap = (well.left - margin, 0, right, snap(top))
             tap_ring(canvas, "ptap", *ptap)
             for y in ties["ptap"][1:]:
                 tap_bar(canvas, "ptap", ptap[0], ptap[2], y, inset=500)
@@ -606,15 +622,15 @@ class RowStack:
                     tap_bar(canvas, kind, x0, x1, y)
             well = db.Box(x0 - WELL_OVER_TAP, well_bottom, x1 + WELL_OVER_TAP, well_top)
             guard_box = db.Box(x0, 0, x1, ties["ntap"][-1])
+            column_left = guard_box.right + half + CAP_TO_RING
         canvas.rect("NWell", well.left, well.bottom, well.right, well.top)
         for kind, net in self.ties.items():
             if net in spine_x:
                 for y in landings[kind]:
                     via_stack(canvas, spine_x[net], y, "Metal1", "Metal4")
                     self._reach(net, y)
-
-        # capacitors, to the right of the ties
-        self._capacitors(guard_box, spine_x)
+        column_bottom = snap((guard_box.bottom + guard_box.top - column_height) / 2)
+        self._capacitors(mims, column_left, column_bottom, spine_x)
 
         # spines
         for net, x in spine_x.items():
@@ -641,20 +657,26 @@ class RowStack:
     # capacitors
     # -----------------------------------------------------------------------
 
-    def _capacitors(self, guard_box, spine_x):
+    @staticmethod
+    def _column(mims):
+        """Width and height of the capacitors stacked one above the other, plates included."""
+        if not mims:
+            return 0, 0
+        boxes = [mim.cell.bbox() for mim in mims]
+        width = max(box.width() for box in boxes)
+        height = sum(box.height() for box in boxes) + CAP_GAP * (len(boxes) - 1)
+        return width, height
+
+    def _capacitors(self, mims, left, bottom, spine_x):
+        """Stack mims upwards from (left, bottom), the lower left corner of the first bottom plate."""
         canvas = self.canvas
-        if not self.circuit.capacitors:
-            return
-        mims = [Mim(canvas, capacitor) for capacitor in self.circuit.capacitors]
-        plate = 600
-        gap = 2000
-        total = sum(mim.mim.height() + 2 * plate for mim in mims) + gap * (len(mims) - 1)
-        y = (guard_box.bottom + guard_box.top) // 2 - total // 2 + plate
-        x = guard_box.right + TAP_ACTIV // 2 + 1000 + plate
+        y = bottom
         for mim in mims:
-            origin_x, origin_y = x - mim.mim.left, y - mim.mim.bottom
+            box = mim.cell.bbox()
+            origin_x, origin_y = left - box.left, y - box.bottom
             canvas.top.insert(db.CellInstArray(mim.cell.cell_index(), db.Trans(origin_x, origin_y)))
-            centre = snap(y + mim.mim.height() / 2)
+            mim_left = origin_x + mim.mim.left
+            centre = snap(origin_y + mim.mim.center().y)
             top_net, bottom_net = mim.capacitor.top, mim.capacitor.bottom
 
             # top plate: Via4 and TopVia1 on a Metal5 pad at the spine, TopMetal1 strap
@@ -664,16 +686,16 @@ class RowStack:
             canvas.square("TopVia1", top_x, centre, TOP_VIA)
             reach = min(1000, mim.mim.width() // 2)
             canvas.rect("TopMetal1", top_x - TOP_VIA // 2 - 420, centre - TOP_METAL_MIN // 2,
-                        x + reach, centre + TOP_METAL_MIN // 2)
+                        mim_left + reach, centre + TOP_METAL_MIN // 2)
             self._reach(top_net, centre)
 
             # bottom plate: Metal5 strap onto the plate edge, 1.6 um below the top-plate pad
             bottom_x, bottom_y = spine_x[bottom_net], centre - 1600
             via(canvas, "Via4", bottom_x, bottom_y)
-            canvas.rect("Metal5", bottom_x - 300, bottom_y - 300, x - plate + 300, bottom_y + 300)
+            canvas.rect("Metal5", bottom_x - 300, bottom_y - 300, left + 300, bottom_y + 300)
             self._reach(bottom_net, bottom_y)
 
-            y += mim.mim.height() + 2 * plate + gap
+            y += box.height() + CAP_GAP
 
     # -----------------------------------------------------------------------
     # port labels

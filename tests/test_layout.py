@@ -1,0 +1,121 @@
+# ---------------------------------------------------------------------------
+# test_layout.py  klayout entry of the cell generators
+# ---------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES, DESIGN, ROOT
+from erisc import netlist
+
+MAIN = ROOT / "erisc" / "layout" / "main.py"
+
+# metal drawing layer, text datatype 25 on the same layer number
+METAL_TEXT = {
+    "Metal1":    8,
+    "Metal2":    10,
+    "Metal3":    30,
+    "Metal4":    50,
+    "Metal5":    67,
+    "TopMetal1": 126,
+    "TopMetal2": 134,
+}
+TEXT_DATATYPE = 25
+TGATE_PORTS = ["A", "B", "C", "CB", "VDD", "VSS"]
+
+
+def run_layout(cell, netlist_path, out):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    command = [
+        klayout, "-zz", "-r", str(MAIN),
+        "-rd", f"root={ROOT}",
+        "-rd", f"cell={cell}",
+        "-rd", f"netlist={netlist_path}",
+        "-rd", f"out={out}",
+    ]
+    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture(scope="module")
+def rendered(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    netlist.render_all(DESIGN, folder)
+    return folder / "cells"
+
+
+# ---------------------------------------------------------------------------
+# refused inputs
+# ---------------------------------------------------------------------------
+
+# Each case starts from a stale GDS at the output path, which a failed run
+# must not leave behind.
+REFUSED = [
+    ("unknown_cell",     "nocell",      "rendered",                            "no generator for cell 'nocell'"),
+    ("missing_netlist",  "tgate",       "absent",                              "no netlist at this path"),
+    ("garbled_length",   "tgate",       CASES / "layout_garbled.spice",        "'0.5x' is not a length"),
+    ("stray_line",       "tgate",       CASES / "layout_stray.spice",          "cannot read 'R1 A B 1k'"),
+    ("multiplier",       "tgate",       CASES / "layout_multiplier.spice",     "XMP has m=2"),
+    ("planned_device",   "miller_ota",  CASES / "layout_no_tail.spice",        "the plan places M5, which the netlist lacks"),
+    ("foreign_model",    "tgate",       CASES / "layout_foreign_model.spice",  "uses model 'rppd'"),
+    ("mixed_body",       "tgate",       CASES / "layout_mixed_body.spice",     "nmos bodies on ['A', 'VSS']"),
+    ("small_capacitor",  "miller_ota",  CASES / "layout_small_cap.spice",      "CC: a side under 3 um"),
+]
+
+
+@pytest.mark.parametrize("cell, source, message", [case[1:] for case in REFUSED], ids=[case[0] for case in REFUSED])
+def test_refused_input_fails_and_writes_no_gds(tmp_path, rendered, cell, source, message):
+    if source == "rendered":
+        source = rendered / "tgate.spice"
+    elif source == "absent":
+        source = tmp_path / "absent.spice"
+    out = tmp_path / "out.gds"
+    out.write_bytes(b"stale")
+
+    result = run_layout(cell, source, out)
+
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "erisc layout:" in result.stderr
+    assert "devices" not in result.stdout
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+# written layout
+# ---------------------------------------------------------------------------
+
+def test_tgate_has_one_top_cell_and_every_port_label(tmp_path, rendered):
+    out = tmp_path / "tgate.gds"
+    result = run_layout("tgate", rendered / "tgate.spice", out)
+    assert result.returncode == 0, result.stderr
+    assert "erisc layout: tgate:" in result.stdout
+
+    layout = db.Layout()
+    layout.read(str(out))
+    assert [cell.name for cell in layout.top_cells()] == ["tgate"]
+    top = layout.top_cell()
+
+    found = {}
+    for metal, number in METAL_TEXT.items():
+        texts = layout.find_layer(number, TEXT_DATATYPE)
+        drawing = layout.find_layer(number, 0)
+        if texts is None:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(drawing)) if drawing is not None else db.Region()
+        for shape in top.each_shape(texts):
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            mark = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            found.setdefault(shape.text.string, []).append((metal, not shapes.interacting(mark).is_empty()))
+
+    assert sorted(found) == sorted(TGATE_PORTS)
+    for port in TGATE_PORTS:
+        assert any(on_metal for _, on_metal in found[port]), f"{port} label lies on no {found[port]} shape"

@@ -12,11 +12,26 @@ which reads build/netlist/cells/NAME.spice and writes build/gds/NAME.gds
 with one top cell named NAME. Every sg13_lv_nmos, sg13_lv_pmos and cap_cmim
 line of the `.subckt` is drawn with its own w, l and ng. The placement plan
 of each cell lists the devices of each type in order, and a device that the
-netlist holds beyond the plan (MZ, for example) is placed after them. The
-generator exits non-zero with a message for an unknown cell, a missing
-netlist, a line it cannot read, an element other than those three models,
-an `m` other than 1, a device of the plan that the netlist lacks, and
-devices of one type whose bodies are not all on one net.
+netlist holds beyond the plan (MZ, for example) is placed after them.
+
+`erisc layout` runs `klayout -zz -r erisc/layout/main.py` with KLAYOUT_PATH
+set to the kit's klayout folder, and passes the variables listed below.
+
+| variable | meaning                                      |
+|----------|----------------------------------------------|
+| root     | project root, put on the Python path         |
+| cell     | cell to draw (tgate or miller_ota)           |
+| netlist  | rendered netlist that holds `.subckt CELL`   |
+| out      | GDS to write                                 |
+
+A GDS already at `out` is removed before anything is read, so a failed run
+leaves no layout behind. The generator exits non-zero with a message for an
+unknown cell, a missing netlist, a line it cannot read, an element other
+than those three models, an `m` other than 1, a device of the plan that the
+netlist lacks, devices of one type whose bodies are not all on one net, and
+a capacitor with a side under 3 um. tests/test_layout.py runs each of these
+cases, with two kinds of unreadable line, and lays out the tgate of the
+design file.
 
 ## 2. Common structure
 
@@ -78,6 +93,9 @@ The drawn dimensions are given below.
 | tie Activ width, Metal1 width          | 0.36 um, 0.28 um |
 | contact pitch along a tie              | about 0.5 um     |
 | NWell beyond the ntap Activ            | 0.24 um          |
+| n-well to capacitor plate              | 1.0 um           |
+| capacitor plate to ptap ring Activ     | 1.0 um           |
+| plate gap between stacked capacitors   | 2.0 um           |
 | TopMetal1 strap width                  | 1.64 um          |
 
 ## 3. tgate
@@ -116,13 +134,16 @@ At the present sizes this gives the rows listed below, from the bottom up.
 
 A ptap bar lies between N2 and N3. The PMOS rows are enclosed by a closed,
 contacted ntap ring tied to VDD, and the n-well covers the ring and
-everything inside it. A closed, contacted ptap ring tied to VSS encloses
-all rows, channels and spines and the n-well, with 1 um of substrate between
-the n-well and the ring. The ptap bars between NMOS pairs run into the ring
-on both sides. The spines, from left to right, are VSS, IBIAS, ENB, d1, EN,
-VDD, OUT and x1. The VSS spine lands on the bottom edge of the ptap ring and
-the VDD spine on the bottom edge of the ntap ring. The ports are labelled as
-listed below.
+everything inside it. The Miller capacitor XCC stands to the right of the
+n-well, with 1 um of substrate between the n-well and its bottom plate. A
+closed, contacted ptap ring tied to VSS encloses every device of the cell:
+the rows, channels and spines, the n-well and the capacitor. It keeps 1 um
+of substrate from the n-well on the left and at the top, and 1 um from the
+capacitor plate on the right. The ptap bars between NMOS pairs run into the
+ring on both sides and pass under the capacitor. The spines, from left to
+right, are VSS, IBIAS, ENB, d1, EN, VDD, OUT and x1. The VSS spine lands on
+the bottom edge of the ptap ring and the VDD spine on the bottom edge of
+the ntap ring. The ports are labelled as listed below.
 
 | port  | label layer | labelled on |
 |-------|-------------|-------------|
@@ -134,22 +155,31 @@ listed below.
 | VDD   | Metal4      | spine       |
 | VSS   | Metal4      | spine       |
 
-The Miller capacitor XCC is one cmim PCell placed to the right of the ptap
-ring, outside it, and centred on it in height. Its top plate (the first node
-of the cap_cmim line, x1) is reached from the x1 spine through Via4,
-TopVia1 and a TopMetal1 strap into the top plate. Its bottom plate (OUT) is
-reached from the OUT spine by a Metal5 strap into the plate edge, 1.6 um
-below the top-plate pad. The capacitor nets always take the rightmost
-spines, bottom plate before top plate.
+XCC is one cmim PCell, centred in height inside the ptap ring. Its top
+plate (the first node of the cap_cmim line, x1) is reached from the x1
+spine through Via4, TopVia1 and a TopMetal1 strap into the top plate. Its
+bottom plate (OUT) is reached from the OUT spine by a Metal5 strap into the
+plate edge, 1.6 um below the top-plate pad. The capacitor nets always take
+the rightmost spines, bottom plate before top plate. Several capacitors are
+stacked in one column in netlist order, each with its own pair of straps.
+A column taller than the rows raises the top edge of the ptap ring, and
+the column is then centred on the taller ring.
 
 The rows, bands and spine order follow from the sizes and the plan, so they
 change when a size changes or a device is added.
 
 ## 5. Sign-off
 
-Both cells were checked from the project root with a scratch configuration
-(build/scratch/layout_dev.toml, cells tgate and miller_ota, layouts from
-build/gds and schematics from build/netlist/cells) by
+Both cells were rendered and drawn into a scratch folder from the project
+root by
+
+    erisc netlist design/ecg_lpf.toml --out build/scratch/layout2/dev/netlist
+    erisc layout design/ecg_lpf.toml --cell NAME \
+        --netlist build/scratch/layout2/dev/netlist/cells/NAME.spice \
+        --out build/scratch/layout2/dev/NAME.gds
+
+and checked with a scratch configuration (build/scratch/layout_dev.toml,
+cells tgate and miller_ota, layouts and schematics from that folder) by
 
     signoff run build/scratch/layout_dev.toml --only drc,lvs,pex -v
 
@@ -159,25 +189,61 @@ M7 7.68/8 um in 12 fingers). The results are given below.
 | cell       | drc          | lvs                          | area       | wiring   |
 |------------|--------------|------------------------------|------------|----------|
 | tgate      | no violation | 2 devices and 6 ports match  | 42.3 um2   | 3.42 fF  |
-| miller_ota | no violation | 15 devices and 7 ports match | 2313.1 um2 | 180.3 fF |
+| miller_ota | no violation | 15 devices and 7 ports match | 2314.0 um2 | 180.4 fF |
 
 The tgate measures 5.19 um by 8.15 um and the op-amp 74.8 um by 30.9 um, of
 which the capacitor with its plate margin takes 21.2 um by 21.2 um. The
-wiring figure is the total extracted capacitance between nets. Summed over
-the pairs that hold each net, the op-amp carries 96.2 fF on VSS, 79.2 fF on
-IBIAS (the gate tracks of the split M7), 49.6 fF on OUT, 28.9 fF on x1 and
-19.7 fF on d1.
+wiring figure is the total extracted capacitance between nets. Summed over the pairs that hold each
+net, the op-amp carries 96.3 fF on VSS, 79.2 fF on IBIAS (the gate tracks
+of the split M7), 49.9 fF on OUT, 28.8 fF on x1 and 19.7 fF on d1. The
+kit's antenna deck, run as `python3
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+--path=build/scratch/layout2/dev/NAME.gds --topcell=NAME --antenna_only`,
+found no violation on either cell.
 
-The op-amp was also drawn with the tail device M5 at a quarter of its width
-(w = 0.24 um, one finger), rendered from a copy of the design file, and
-checked from a second scratch configuration (build/scratch/layout_fault.toml)
-with the same command. It passed drc and lvs with 15 devices and 7 ports
-matching (2314.9 um2, 179.8 fF).
+The generators were also run on the scratch netlists listed below, written
+by build/scratch/layout2/stress/make_variants.py (random sizes with seed 7)
+and, for m5q, rendered from a copy of the design file. Each was checked
+with build/scratch/layout_stress.toml by
+
+    signoff run build/scratch/layout_stress.toml -D variant=NAME --only drc,lvs,pex -v
+
+and every one passed drc and lvs on both cells, with 7 op-amp ports
+matching. The op-amp figures are given below.
+
+| variant  | what it changes                                        | lvs devices | area       | wiring   |
+|----------|--------------------------------------------------------|-------------|------------|----------|
+| m5q      | M5 at w = 0.24 um, one finger                          | 15          | 2315.9 um2 | 180.0 fF |
+| v_mzn    | first-round sizes, NMOS MZ between x1 and the plate    | 16          | 1490.0 um2 | 94.0 fF  |
+| v_mzp    | as v_mzn with a PMOS MZ of 3 fingers, XCC 30 by 10 um  | 16          | 1646.9 um2 | 98.7 fF  |
+| v_rand0  | random sizes, random XCC of 5 to 40 um a side          | 15          | 1773.3 um2 | 101.7 fF |
+| v_rand1  | as v_rand0                                             | 15          | 2833.7 um2 | 139.4 fF |
+| v_rand2  | as v_rand0                                             | 15          | 2473.4 um2 | 142.4 fF |
+| v_rand3  | as v_rand0                                             | 15          | 3582.2 um2 | 112.0 fF |
+| v_rand4  | as v_rand0                                             | 15          | 1878.2 um2 | 136.7 fF |
+| v_rand5  | as v_rand0                                             | 15          | 2591.7 um2 | 130.6 fF |
+| w_new_mz | present sizes and an NMOS MZ                           | 16          | 2502.0 um2 | 188.6 fF |
+| w_bigp   | M6 in 50 fingers (two PMOS rows) and a PMOS MZ         | 16          | 2902.7 um2 | 234.7 fF |
+| w_3p     | M6 in 90 fingers (three PMOS rows), XCC 8 by 30 um     | 15          | 2691.2 um2 | 271.5 fF |
+| w_longl  | M8 at l = 60 um, M3 and M4 at 45 um, XCC 40 by 40 um   | 15          | 6564.6 um2 | 457.3 fF |
+| c_tall   | XCC 12 by 60 um, taller than the rows                  | 15          | 4273.2 um2 | 189.6 fF |
+| c_wide   | XCC 60 by 4 um                                         | 15          | 3551.6 um2 | 183.7 fF |
+| c_two    | a second capacitor of 15 by 10 um from OUT to VSS      | 16          | 2810.4 um2 | 185.4 fF |
+
+The tgate of each variant was drawn from its own sizes (up to 60 fingers a
+device) and passed drc and lvs with 2 devices and 6 ports matching.
 
 ## 6. Limitations
 
-- The capacitor sits outside the ptap ring and over bare substrate, with no
-  shield under its bottom plate.
+- The capacitor column stands right of the spines, so the op-amp is 2.4
+  times as wide as it is tall. A lower row limit gives a squarer outline
+  only at a cost in area. With ROW_LIMIT of erisc/layout/miller_ota.py set
+  to 28 um, the generator draws 64.1 um by 40.1 um (2568 um2, 11 % more),
+  and from 30 to 36 um it draws 2956 um2.
+- Under the capacitor lies substrate, crossed by the ptap bars between NMOS
+  pairs. No shield is drawn under the bottom plate.
+- The capacitor is never turned or split, so a wide, low plate (c_wide)
+  widens the cell and a tall one (c_tall) raises the whole ring.
 - Every spine lies to the right of the rows, so tracks run the length of
   the row, and a net that appears in every band (VSS, IBIAS) has a track in
   each.
@@ -190,7 +256,5 @@ matching (2314.9 um2, 179.8 fF).
   lands on the ntap ring there.
 - One body net is drawn per device type (the ptap and the ntap net). A
   device with its body on another net is refused.
-- Antenna rules are not part of sign-off. The kit's antenna deck, run as
-  `python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
-  --path=build/gds/NAME.gds --topcell=NAME --antenna_only`, found no
-  violation on either cell of section 5.
+- Antenna rules are not part of sign-off. The kit's antenna deck was run
+  on the two cells of section 5 only, not on the variants.
