@@ -21,13 +21,8 @@ def _netlist(args):
     return 0
 
 
-def _layout(args):
-    design = design_file.load(args.design)
-    design_file.cell(design, args.cell)
-
-    schematic = Path(args.netlist or f"build/netlist/cells/{args.cell}.spice")
-    if not schematic.is_file():
-        raise design_file.DesignError(f"{schematic}: no rendered netlist (run 'erisc netlist' first)")
+def klayout_call(cell, schematic, out):
+    """Command and environment that run one cell's generator under klayout -zz."""
     klayout = shutil.which("klayout")
     if klayout is None:
         raise design_file.DesignError("klayout is not on PATH")
@@ -35,21 +30,32 @@ def _layout(args):
     if not pdk_root:
         raise design_file.DesignError("PDK_ROOT is not set")
 
-    out = Path(args.out or f"build/gds/{args.cell}.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if out.exists():
-        out.unlink()
-
     # SG13_dev PCells load only inside the KLayout application, with the kit's
     # klayout folder on KLAYOUT_PATH.
     env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
     command = [
         klayout, "-zz", "-r", str(LAYOUT_MAIN),
         "-rd", f"root={Path(__file__).parent.parent.resolve()}",
-        "-rd", f"cell={args.cell}",
-        "-rd", f"netlist={schematic.resolve()}",
-        "-rd", f"out={out.resolve()}",
+        "-rd", f"cell={cell}",
+        "-rd", f"netlist={Path(schematic).resolve()}",
+        "-rd", f"out={Path(out).resolve()}",
     ]
+    return command, env
+
+
+def _layout(args):
+    design = design_file.load(args.design)
+    design_file.cell(design, args.cell)
+
+    schematic = Path(args.netlist or f"build/netlist/cells/{args.cell}.spice")
+    if not schematic.is_file():
+        raise design_file.DesignError(f"{schematic}: no rendered netlist (run 'erisc netlist' first)")
+    out = Path(args.out or f"build/gds/{args.cell}.gds")
+    command, env = klayout_call(args.cell, schematic, out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+
     result = subprocess.run(command, env=env)
     if result.returncode != 0 or not out.is_file():
         print(f"erisc: layout of {args.cell} failed (klayout exit {result.returncode})", file=sys.stderr)

@@ -2,17 +2,13 @@
 # test_layout.py  klayout entry of the cell generators
 # ---------------------------------------------------------------------------
 
-import os
-import shutil
 import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, DESIGN, ROOT
-from erisc import netlist
-
-MAIN = ROOT / "erisc" / "layout" / "main.py"
+from conftest import CASES, DESIGN
+from erisc import cli, netlist
 
 # metal drawing layer, text datatype 25 on the same layer number
 METAL_TEXT = {
@@ -29,17 +25,7 @@ TGATE_PORTS = ["A", "B", "C", "CB", "VDD", "VSS"]
 
 
 def run_layout(cell, netlist_path, out):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    command = [
-        klayout, "-zz", "-r", str(MAIN),
-        "-rd", f"root={ROOT}",
-        "-rd", f"cell={cell}",
-        "-rd", f"netlist={netlist_path}",
-        "-rd", f"out={out}",
-    ]
+    command, env = cli.klayout_call(cell, netlist_path, out)
     return subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
 
 
