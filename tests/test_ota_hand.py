@@ -8,13 +8,9 @@ import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
-
+from conftest import DESIGN, ROOT
 from erisc import design as design_file
 from erisc import netlist
-
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "design" / "ecg_lpf.toml"
 
 # cap_cmim at cap_typ
 CMIM_AREA = 1.5e-15

@@ -6,8 +6,8 @@ miller_ota testbench: charge-transfer settling, loop gain, swing and supply curr
 {% set c = cells.miller_ota %}
 {% set vcm = filter.vcm %}
 {% set half = 0.5 / filter.fclk_hz %}
-{% set beta_min = 0.3 %}
-{% set cl = 4e-12 %}
+{% set beta_min = c.beta_min %}
+{% set cl = c.load_pf * 1e-12 %}
 {% set cf = 0.6e-12 %}
 {% set cs = cf * (1 - beta_min) / beta_min %}
 {% set step = 0.15 %}
