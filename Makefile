@@ -7,6 +7,7 @@ ERISC   ?= $(PYTHON) -m erisc
 DESIGN  := design/ecg_lpf.toml
 CELLS   := miller_ota tgate
 SIGNOFF := signoff/ecg_lpf.toml
+TESTS   ?= tests
 
 .PHONY: all build synth netlist layout views-commit test test-synth signoff clean
 
@@ -39,8 +40,12 @@ views-commit: netlist
 # test and sign-off
 # ---------------------------------------------------------------------------
 
+# Make turns every failing exit into 2, so pytest's 5 (no test collected) is
+# named here, where it can still be told apart.
 test:
-	$(PYTHON) -m pytest -q tests
+	@status=0; $(PYTHON) -m pytest -q $(TESTS) || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no test in $(TESTS)" >&2; fi; \
+	exit $$status
 
 test-synth:
 	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_synth_netlist.py tests/test_scnet.py tests/test_verify.py

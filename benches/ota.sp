@@ -46,6 +46,12 @@ set num_threads=1
 echo "beta_min 0.4476" > ota_setup.txt
 echo "vcm 0.6" >> ota_setup.txt
 echo "step_v 0.15" >> ota_setup.txt
+echo "half_period_s 6.25e-05" >> ota_setup.txt
+echo "tran_stop_s 0.000375" >> ota_setup.txt
+echo "steps 2" >> ota_setup.txt
+echo "ac_stop_hz 100000000" >> ota_setup.txt
+echo "ac_points 181" >> ota_setup.txt
+echo "swing_points 91" >> ota_setup.txt
 
 * power-down, wake-up in reset, then one rising and one falling step
 tran 6.25e-08 0.000375 0 3.125e-08
@@ -57,7 +63,7 @@ print idd_ua idd_off_na
 wrdata ota_tran.dat v(out) v(vs)
 
 * loop gain at beta = 1
-ac dec 20 0.1 100meg
+ac dec 20 0.1 100000000
 let loop = -v(out) / v(fb)
 let gain_db = db(loop[0])
 print gain_db
@@ -67,7 +73,7 @@ wrdata ota_unity.dat loop
 alter vrst dc = 0
 alter vsel dc = 1
 alter rdc = 1e9
-ac dec 20 0.1 100meg
+ac dec 20 0.1 100000000
 let loop = -v(out) / v(fb)
 wrdata ota_transfer.dat loop
 

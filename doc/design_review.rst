@@ -119,8 +119,9 @@ measured at all.
      - GBW and settling rows, and the op-amp current held inside a predicted
        window.
      - ``ota_gbw``, ``ota_settle``, ``ota_idd_window``. The mis_sized_tail
-       fault fails all three (113.6 kHz, 31.1 us and 1.332 uA at their worst
-       corners), while the phase margin rises
+       fault fails all three (112.7 kHz, 21.1 us and 1.332 uA at their worst
+       corners on the extracted netlist at commit f821531, miller_ota sizing
+       note, section 8), while the phase margin rises
    * - DR-11
      - The specification stage alone overruns the CI time on two cores.
      - high
@@ -245,3 +246,96 @@ written. Their state is given in the last column.
        products of the set 20, 100, 120, 140, 160 and 300 Hz on measured
        bins.
      - open: gain testbench
+
+4. Repair of the first cells
+============================
+
+The cases below were found after the first cells were built (commit
+10fa5a9), by applying mutants to a copy of the project and by feeding crafted
+records to the ota post script. Each was reproduced before it was fixed, and
+no limit or row was eased. The last column names the tests that fail on the
+case. Every mutant named in a case was applied to a copy at the repair commit
+and fails the tests listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP-1
+     - ``erisc.post.ota`` accepts a cut record and prints passing figures. A
+       transient cut 1 us into the fall prints the rise's 6 us, a transient
+       cut before the fall prints settled = 1, and a beta = 1 loop cut at
+       600 kHz, before its second 0 dB crossing at 40 deg, prints 69.9 deg.
+     - high
+     - The testbench writes its stop time, step count, AC stop frequency,
+       AC point count, swing point count and half period into
+       ``ota_setup.txt``. The post script refuses any other row count, a
+       transient that ends early, anything but one rising and one falling
+       output step, and a sweep that ends short of its stop frequency or
+       above 0 dB. A step that does not settle prints the half period of the
+       setup file.
+     - ``tests/test_post_ota.py``: ``test_transient_cut_short_is_refused``,
+       ``test_unity_loop_cut_before_its_second_crossing_is_refused``,
+       ``test_sweep_ending_short_of_its_stop_frequency_is_refused``,
+       ``test_loop_gain_above_0_db_at_the_sweep_end_is_refused``,
+       ``test_swing_sweep_cut_short_is_refused``,
+       ``test_anything_but_one_rise_and_one_fall_is_refused``,
+       ``test_a_drifting_output_never_settles``
+   * - RP-2
+     - No test picks the worse of two unequal values in both orders. The
+       mutants "settle_us takes the smaller of rise and fall", "swing_mv
+       takes the high side only" and "rise and fall labels swapped" pass.
+     - high
+     - Whole-run tests with rise and fall of 6 and 14 us and swing sides of
+       420 and 280 mV, each in both orders, asserting the worst figure and
+       each per-side figure.
+     - ``test_whole_run_settling_is_the_slower_step``,
+       ``test_whole_run_swing_is_the_smaller_side``
+   * - RP-3
+     - The settling tests take their expected values from the product's own
+       band, so a band of 1 % passes and reads a 14 us fall as 9.33 us.
+     - medium
+     - Expected values are hand figures (0.1 %, ln 1000) and literals.
+     - ``test_settling_either_side_of_10_us`` and the whole-run tests of
+       RP-2, ``tests/test_ota_hand.py``
+       ``test_settling_follows_the_transfer_crossover``
+   * - RP-4
+     - Gain, phase margin, settling, swing, on-resistance, leakage and
+       injection have no second figure. On-resistance at 2 mV across
+       (46.3 kOhm at ss_cold instead of 92.7), on-resistance taken as the
+       sweep's minimum, injection halved, gain 6 dB low and leakage taken
+       from the lesser sweep all pass.
+     - high
+     - Each figure kind is compared at one point with a hand calculation or
+       a second simulation. Gain against gm and gds of the operating point
+       (1 dB), phase margin against the two-pole and zero estimate (2 deg),
+       settling against ln(1000) / (2 pi fc) (ratio 0.8 to 1.4), swing
+       against an L-C open-loop deck at each edge, on-resistance against
+       separate operating points at 1 mV (5 %), leakage against operating
+       points at abstol 1e-18 and with a planted 1 TOhm on either terminal
+       (5 %), injection against a second transient on 2 pF (10 %).
+     - ``tests/test_ota_hand.py``, ``tests/test_tgate_hand.py``
+   * - RP-5
+     - Design inputs pass unchecked. VCM = 1.5 V with VDD = 1.2 V and
+       beta_min = 3.0 both render. A missing device, cell key or tgate
+       table, or a cell that is not a table, ends in a traceback.
+     - medium
+     - 0 < VCM < VDD and 0 < beta_min <= 1 are checked, with beta_min below
+       1 at the testbench's four digits. One table of expected keys names
+       every missing or unknown key. Template errors become design errors.
+     - ``tests/test_design.py``: ``test_vcm_inside_supply``,
+       ``test_design_tables``, ``test_missing_devices_table``,
+       ``test_top_tables``; ``tests/test_netlist.py``:
+       ``test_bad_synthesis_record``, ``test_ota_bench_needs_beta_below_one``,
+       ``test_template_error_is_design_error``
+
+The repair also adds tests for the post script's remaining refusals (fewer
+than 100 transient rows, time columns that differ, beta outside (0, 1],
+frequencies out of order), a read-back of every device size from the
+rendered netlists, a finger width off the 10 nm grid (w = 0.31 um, two
+fingers), and a ``make test`` that names an empty test collection.

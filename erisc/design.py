@@ -6,17 +6,51 @@ import tomllib
 from pathlib import Path
 
 KNOWN_KITS = ("ihp-sg13g2",)
-DEVICE_KEYS = {"w", "l", "ng"}
+
+# ---------------------------------------------------------------------------
+# expected keys
+# ---------------------------------------------------------------------------
+
+# [synth] is optional here, because synth.settings checks it against its own
+# table and a netlist rendered from a synthesis record does not read it.
+TABLES          = ("filter", "cell")
+OPTIONAL_TABLES = ("synth",)
+FILTER_KEYS     = ("name", "kit", "order", "f3db_hz", "fclk_hz", "vdd", "vcm")
+DEVICE_KEYS     = {"w", "l", "ng"}
+
+# Every cell, its values and its devices, as the cell templates, the benches
+# and the layout rows name them.
+CELLS = {
+    "miller_ota": {
+        "values":  ("cc_w", "cc_l", "ibias_ua"),
+        "devices": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8",
+                    "MP1", "MP2", "MN1", "MN2", "MIN", "MIP"),
+    },
+    "tgate": {
+        "values":  (),
+        "devices": ("MN", "MP"),
+    },
+}
 
 
 class DesignError(Exception):
     """A design file that is missing, unreadable or inconsistent."""
 
 
-def _need(table, key, where):
-    if key not in table:
-        raise DesignError(f"{where}: missing key '{key}'")
-    return table[key]
+def _table(value, where, required, optional=()):
+    if not isinstance(value, dict):
+        raise DesignError(f"{where}: expected a table, got {value!r}")
+
+    # A mistyped key shows up as one unknown and one missing key, and the
+    # unknown one is the one to name.
+    unknown = sorted(set(value) - set(required) - set(optional))
+    missing = [key for key in required if key not in value]
+    if unknown:
+        also = f" (missing {', '.join(missing)})" if missing else ""
+        raise DesignError(f"{where}: unknown keys {unknown}{also}")
+    if missing:
+        raise DesignError(f"{where}: missing key '{missing[0]}'")
+    return value
 
 
 def _positive(value, where):
@@ -26,13 +60,9 @@ def _positive(value, where):
 
 
 def _check_device(name, device, where):
-    if not isinstance(device, dict):
-        raise DesignError(f"{where}.{name}: expected a table of w, l, ng")
-    unknown = set(device) - DEVICE_KEYS
-    if unknown:
-        raise DesignError(f"{where}.{name}: unknown keys {sorted(unknown)}")
-    w = _positive(_need(device, "w", f"{where}.{name}"), f"{where}.{name}.w")
-    l = _positive(_need(device, "l", f"{where}.{name}"), f"{where}.{name}.l")
+    _table(device, f"{where}.{name}", ("w", "l"), DEVICE_KEYS)
+    w = _positive(device["w"], f"{where}.{name}.w")
+    l = _positive(device["l"], f"{where}.{name}.l")
     ng = device.get("ng", 1)
     if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
         raise DesignError(f"{where}.{name}.ng: expected a whole number >= 1, got {ng!r}")
@@ -59,23 +89,28 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not a readable TOML file ({error})") from None
 
-    filt = _need(data, "filter", str(path))
-    for key in ("name", "kit", "vdd", "vcm", "fclk_hz"):
-        _need(filt, key, "filter")
+    _table(data, str(path), TABLES, OPTIONAL_TABLES)
+
+    # filter
+    filt = _table(data["filter"], "filter", FILTER_KEYS)
     if filt["kit"] not in KNOWN_KITS:
         raise DesignError(f"filter.kit: unknown kit '{filt['kit']}' (known: {', '.join(KNOWN_KITS)})")
     for key in ("vdd", "vcm", "fclk_hz"):
         _positive(filt[key], f"filter.{key}")
+    if not filt["vcm"] < filt["vdd"]:
+        raise DesignError(f"filter.vcm: {filt['vcm']} V is not below vdd ({filt['vdd']} V)")
 
-    cells = _need(data, "cell", str(path))
-    for cell_name, cell in cells.items():
-        devices = _need(cell, "devices", f"cell.{cell_name}")
-        for key, value in cell.items():
-            if key != "devices":
-                cell[key] = _positive(value, f"cell.{cell_name}.{key}")
+    # cells
+    cells = _table(data["cell"], "cell", CELLS)
+    for cell_name, expected in CELLS.items():
+        where = f"cell.{cell_name}"
+        cell = _table(cells[cell_name], where, expected["values"] + ("devices",))
+        for key in expected["values"]:
+            cell[key] = _positive(cell[key], f"{where}.{key}")
+        devices = _table(cell["devices"], f"{where}.devices", expected["devices"])
         cell["devices"] = {
-            name: _check_device(name, device, f"cell.{cell_name}.devices")
-            for name, device in devices.items()
+            name: _check_device(name, devices[name], f"{where}.devices")
+            for name in expected["devices"]
         }
     return data
 

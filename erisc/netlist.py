@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 from pathlib import Path
 
 import jinja2
@@ -25,6 +26,8 @@ def environment():
 
 
 def _um(value):
+    if isinstance(value, jinja2.Undefined):
+        value._fail_with_undefined_error()
     return f"{value:g}u"
 
 
@@ -40,9 +43,13 @@ def opamp_worst(record):
         except (KeyError, TypeError) as error:
             raise design_file.DesignError(f"synthesis record: unreadable op-amp entry {name} ({error})") from None
         for key, value in values.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not (
+                    value > 0 and math.isfinite(value)):
                 raise design_file.DesignError(
                     f"synthesis record: unreadable op-amp entry {name} ({key} = {value!r})")
+        if values["beta_min"] > 1:
+            raise design_file.DesignError(
+                f"synthesis record: op-amp entry {name} has beta_min = {values['beta_min']!r}, above 1")
         figures[name] = values
     loaded = max(figures, key=lambda name: figures[name]["load_pf"])
     weakest = min(figures, key=lambda name: figures[name]["beta_min"])
@@ -75,6 +82,13 @@ def render_all(design_path, out_dir, synth_path=None):
     """
     design = design_file.load(design_path)
     opamp = opamp_worst(_synthesis(design, design_path, synth_path))
+
+    # The ota testbench samples onto Cs = Cf (1 - beta) / beta, at the four
+    # digits it prints beta with, so beta_min must stay below 1 there.
+    if float(f"{opamp['beta_min']:.4f}") >= 1:
+        raise design_file.DesignError(
+            f"synthesis record: beta_min {opamp['beta_min']!r} of {opamp['beta_opamp']} "
+            "leaves the ota testbench no sampling capacitor")
     env = environment()
     env.filters["um"] = _um
     written = []
@@ -83,15 +97,21 @@ def render_all(design_path, out_dir, synth_path=None):
         target.mkdir(parents=True, exist_ok=True)
         for template_path in sorted((TEMPLATES / kind).glob(f"*{suffix}.j2")):
             name = template_path.name[: -len(".j2")]
-            template = env.get_template(f"{kind}/{template_path.name}")
-            text = template.render(
-                design=design,
-                cells=design["cell"],
-                filter=design["filter"],
-                opamp=opamp,
-                source=f"erisc/templates/{kind}/{template_path.name}",
-                design_file=Path(design_path).as_posix(),
-            )
+            source = f"erisc/templates/{kind}/{template_path.name}"
+            try:
+                template = env.get_template(f"{kind}/{template_path.name}")
+                text = template.render(
+                    design=design,
+                    cells=design["cell"],
+                    filter=design["filter"],
+                    opamp=opamp,
+                    source=source,
+                    design_file=Path(design_path).as_posix(),
+                )
+            except jinja2.TemplateSyntaxError as error:
+                raise design_file.DesignError(f"{source}, line {error.lineno}: {error.message}") from None
+            except jinja2.TemplateError as error:
+                raise design_file.DesignError(f"{source}: {error}") from None
             (target / name).write_text(text)
             written.append(target / name)
     return written

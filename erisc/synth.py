@@ -317,13 +317,22 @@ def cmim_ff(w_um, l_um):
 
 def settings(design):
     """Synthesis settings from a loaded design file, each key checked."""
-    filt = design.get("filter", {})
+    filt = design.get("filter")
+    if not isinstance(filt, dict):
+        raise SynthError("design file has no [filter] table")
     for key in ("order", "f3db_hz", "fclk_hz"):
         if key not in filt:
             raise SynthError(f"filter: missing key '{key}'")
     table = design.get("synth")
     if not isinstance(table, dict):
         raise SynthError("design file has no [synth] table")
+
+    # unknown keys first, so a mistyped key is named rather than the one it hides
+    unknown = set(table) - set(SYNTH_KEYS)
+    if unknown:
+        missing = [key for key in SYNTH_KEYS if key not in table]
+        also = f" (missing {', '.join(missing)})" if missing else ""
+        raise SynthError(f"synth: unknown keys {sorted(unknown)}{also}")
     values = {}
     for key, kind in SYNTH_KEYS.items():
         if key not in table:
@@ -336,9 +345,6 @@ def settings(design):
         elif not isinstance(value, str):
             raise SynthError(f"synth.{key}: expected a string, got {value!r}")
         values[key] = value
-    unknown = set(table) - set(SYNTH_KEYS)
-    if unknown:
-        raise SynthError(f"synth: unknown keys {sorted(unknown)}")
     if values["numerator"] not in ("auto",) + FORMS:
         raise SynthError(f"synth.numerator: '{values['numerator']}' is not auto, z^-1 or bilinear")
     if values["spread_limit"] <= 1:

@@ -2,6 +2,7 @@
 # test_design.py  design file and command-line errors
 # ---------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 
@@ -10,6 +11,7 @@ import pytest
 from conftest import CASES, DESIGN, ROOT
 from erisc import cli
 from erisc import design as design_file
+from erisc import synth
 
 
 def _edit(path, old, new):
@@ -56,6 +58,13 @@ def test_unknown_device_key(design_copy):
         design_file.load(design_copy)
 
 
+def _drop_table(path, header):
+    text = path.read_text()
+    pattern = re.escape(header) + r"\n(?:[^\n\[]+\n)+"
+    assert re.search(pattern, text)
+    path.write_text(re.sub(pattern, "", text, count=1))
+
+
 def _set_switch(path, device):
     text = path.read_text()
     start = text.index("MN = {")
@@ -67,6 +76,8 @@ def _set_switch(path, device):
     ("w = 0.30, l = 0.5, ng = 2", None),
     ("w = 0.28, l = 0.5, ng = 2", "below 0.15 um"),
     ("w = 0.505, l = 0.5, ng = 1", "10 nm grid"),
+    ("w = 0.32, l = 0.5, ng = 2", None),
+    ("w = 0.31, l = 0.5, ng = 2", "finger width 0.1550 um is off the 10 nm grid"),
     ("w = 1.0, l = 0.13, ng = 1", None),
     ("w = 1.0, l = 0.12, ng = 1", "below 0.13 um"),
     ("w = 1.0, l = 0.5, ng = 0", "whole number"),
@@ -78,6 +89,133 @@ def test_device_limits(design_copy, device, message):
     else:
         with pytest.raises(design_file.DesignError, match=message):
             design_file.load(design_copy)
+
+
+@pytest.mark.parametrize("device, message", [
+    ("l = 0.5, ng = 1", "cell.tgate.devices.MN: missing key 'w'"),
+    ("w = 0.3, ng = 1", "cell.tgate.devices.MN: missing key 'l'"),
+    ("w = 0.3, l = 0.5, nf = 1", r"cell.tgate.devices.MN: unknown keys \['nf'\]"),
+    ("w = 0.3, l = 0.5", None),
+])
+def test_device_keys(design_copy, device, message):
+    _set_switch(design_copy, device)
+    if message is None:
+        assert design_file.load(design_copy)["cell"]["tgate"]["devices"]["MN"]["ng"] == 1
+    else:
+        with pytest.raises(design_file.DesignError, match=message):
+            design_file.load(design_copy)
+
+
+@pytest.mark.parametrize("vdd, vcm, message", [
+    ("1.2", "0.6", None),
+    ("1.2", "0.01", None),
+    ("1.2", "0.0", r"filter.vcm: expected a positive number, got 0.0"),
+    ("1.2", "-0.6", r"filter.vcm: expected a positive number"),
+    ("1.2", "1.19", None),
+    ("1.2", "1.2", r"filter.vcm: 1.2 V is not below vdd \(1.2 V\)"),
+    ("1.2", "1.5", r"filter.vcm: 1.5 V is not below vdd \(1.2 V\)"),
+    ("0.61", "0.6", None),
+    ("0.6", "0.6", r"filter.vcm: 0.6 V is not below vdd \(0.6 V\)"),
+    ("0.5", "0.6", r"filter.vcm: 0.6 V is not below vdd \(0.5 V\)"),
+    ("1.2", '"0.6"', r"filter.vcm: expected a positive number, got '0.6'"),
+])
+def test_vcm_inside_supply(design_copy, vdd, vcm, message):
+    _edit(design_copy, "vdd     = 1.2\nvcm     = 0.6", f"vdd     = {vdd}\nvcm     = {vcm}")
+    if message is None:
+        design = design_file.load(design_copy)
+        assert (design["filter"]["vdd"], design["filter"]["vcm"]) == (float(vdd), float(vcm))
+    else:
+        with pytest.raises(design_file.DesignError, match=message):
+            design_file.load(design_copy)
+
+
+# ---------------------------------------------------------------------------
+# expected tables and keys
+# ---------------------------------------------------------------------------
+
+TGATE_TABLE = """[cell.tgate.devices]
+MN = { w = 0.3, l = 0.5, ng = 1 }
+MP = { w = 0.3, l = 0.5, ng = 1 }
+"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # missing
+    ("M5   = { w = 0.96, l = 8.0,  ng = 1 }\n", "", r"cell.miller_ota.devices: missing key 'M5'$"),
+    ("MIP  = { w = 1.0,  l = 0.13, ng = 1 }\n", "", r"cell.miller_ota.devices: missing key 'MIP'$"),
+    ("MP = { w = 0.3, l = 0.5, ng = 1 }\n", "", r"cell.tgate.devices: missing key 'MP'$"),
+    ("cc_w     = 20.0\n", "", r"cell.miller_ota: missing key 'cc_w'$"),
+    ("cc_l     = 20.0\n", "", r"cell.miller_ota: missing key 'cc_l'$"),
+    ("ibias_ua = 0.1\n", "", r"cell.miller_ota: missing key 'ibias_ua'$"),
+    ("vdd     = 1.2\n", "", r"filter: missing key 'vdd'$"),
+    ("order   = 6\n", "", r"filter: missing key 'order'$"),
+    (TGATE_TABLE, "", r"cell: missing key 'tgate'$"),
+    (TGATE_TABLE, "[cell.tgate]\n", r"cell.tgate: missing key 'devices'$"),
+
+    # not a table
+    (TGATE_TABLE, "[cell]\ntgate = 3\n", r"cell.tgate: expected a table, got 3$"),
+    (TGATE_TABLE, '[cell.tgate]\ndevices = "MN MP"\n', r"cell.tgate.devices: expected a table, got 'MN MP'$"),
+    ("MN = { w = 0.3, l = 0.5, ng = 1 }", "MN = 0.3", r"cell.tgate.devices.MN: expected a table, got 0.3$"),
+
+    # mistyped or unknown
+    ("ibias_ua = 0.1", "ibias_uA = 0.1", r"cell.miller_ota: unknown keys \['ibias_uA'\] \(missing ibias_ua\)$"),
+    ("cc_w     = 20.0", "cc_W     = 20.0", r"cell.miller_ota: unknown keys \['cc_W'\] \(missing cc_w\)$"),
+    ("M5   = {", "m5   = {", r"cell.miller_ota.devices: unknown keys \['m5'\] \(missing M5\)$"),
+    ("MN = {", "Mn = {", r"cell.tgate.devices: unknown keys \['Mn'\] \(missing MN\)$"),
+    ("[cell.tgate.devices]", "[cell.tgat.devices]", r"cell: unknown keys \['tgat'\] \(missing tgate\)$"),
+    ("[cell.tgate.devices]", "[cell.bias_gen]\nibias_ua = 0.1\n\n[cell.tgate.devices]",
+     r"cell: unknown keys \['bias_gen'\]$"),
+    ("ibias_ua = 0.1", "ibias_ua = 0.1\nibias_na = 100.0", r"cell.miller_ota: unknown keys \['ibias_na'\]$"),
+    ("f3db_hz = 125.0", "f3dB_hz = 125.0", r"filter: unknown keys \['f3dB_hz'\] \(missing f3db_hz\)$"),
+    ("[synth]", "[synthesis]", r": unknown keys \['synthesis'\]$"),
+    ("[filter]", "[filters]", r": unknown keys \['filters'\] \(missing filter\)$"),
+])
+def test_design_tables(design_copy, old, new, message):
+    _edit(design_copy, old, new)
+    with pytest.raises(design_file.DesignError, match=message):
+        design_file.load(design_copy)
+
+
+def test_missing_devices_table(design_copy):
+    _drop_table(design_copy, "[cell.miller_ota.devices]")
+    with pytest.raises(design_file.DesignError, match=r"cell.miller_ota: missing key 'devices'$"):
+        design_file.load(design_copy)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('filter = 3\ncell = {}\n', r"filter: expected a table, got 3$"),
+    ('cell = 3\n[filter]\nname = "x"\nkit = "ihp-sg13g2"\norder = 6\nf3db_hz = 125.0\n'
+     'fclk_hz = 8000.0\nvdd = 1.2\nvcm = 0.6\n', r"cell: expected a table, got 3$"),
+    ('[filter]\nname = "x"\n', r"missing key 'cell'$"),
+])
+def test_top_tables(tmp_path, text, message):
+    path = tmp_path / "bare.toml"
+    path.write_text(text)
+    with pytest.raises(design_file.DesignError, match=message):
+        design_file.load(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("spread_limit        = 6.0", "spread_limt         = 6.0",
+     r"synth: unknown keys \['spread_limt'\] \(missing spread_limit\)$"),
+    ("spread_limit        = 6.0", "spread_limit        = 6.0\nspread_max          = 6.0",
+     r"synth: unknown keys \['spread_max'\]$"),
+    ("spread_limit        = 6.0", "", r"synth: missing key 'spread_limit'$"),
+])
+def test_synth_keys(design_copy, old, new, message):
+    _edit(design_copy, old, new)
+    with pytest.raises(synth.SynthError, match=message):
+        synth.settings(design_file.load(design_copy))
+
+
+@pytest.mark.parametrize("data, message", [
+    ({"synth": {}}, r"no \[filter\] table"),
+    ({"filter": 3, "synth": {}}, r"no \[filter\] table"),
+    ({"filter": {"order": 6, "f3db_hz": 125.0, "fclk_hz": 8000.0}}, r"no \[synth\] table"),
+])
+def test_synth_tables(data, message):
+    with pytest.raises(synth.SynthError, match=message):
+        synth.settings(data)
 
 
 # ---------------------------------------------------------------------------
@@ -118,3 +256,19 @@ def test_cell_value_must_be_positive(design_copy, value):
     _edit(design_copy, "ibias_ua = 0.1", f"ibias_ua = {value}")
     with pytest.raises(design_file.DesignError, match="cell.miller_ota.ibias_ua"):
         design_file.load(design_copy)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vcm     = 0.6", "vcm     = 1.5", "filter.vcm: 1.5 V is not below vdd (1.2 V)"),
+    ("M5   = { w = 0.96, l = 8.0,  ng = 1 }\n", "", "cell.miller_ota.devices: missing key 'M5'"),
+    ("cc_w     = 20.0\n", "", "cell.miller_ota: missing key 'cc_w'"),
+    (TGATE_TABLE, "[cell]\ntgate = 3\n", "cell.tgate: expected a table, got 3"),
+    ("ibias_ua = 0.1", "ibias_uA = 0.1", "cell.miller_ota: unknown keys ['ibias_uA'] (missing ibias_ua)"),
+])
+def test_cli_design_refused(design_copy, tmp_path, old, new, message):
+    _edit(design_copy, old, new)
+    result = subprocess.run([sys.executable, "-m", "erisc", "netlist", str(design_copy),
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr == f"erisc: {message}\n"
+    assert not (tmp_path / "out").exists()

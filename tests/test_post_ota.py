@@ -93,7 +93,8 @@ def drive_for(time, starts, edge=62.5e-9):
 
 
 def tau_for(settle):
-    return settle / math.log(1 / ota.SETTLE_BAND)
+    """Time constant of a single pole that settles to 0.1 % in the given time."""
+    return settle / math.log(1000)
 
 
 # ---------------------------------------------------------------------------
@@ -174,51 +175,76 @@ STARTS = [HALF, 2 * HALF]
 def test_settling_either_side_of_10_us(settle_us):
     tau = tau_for(settle_us * 1e-6)
     output = settling_wave(TIME, [(HALF, STEP, tau), (2 * HALF, -STEP, tau)])
-    steps = ota.settling(TIME, output, drive_for(TIME, STARTS), STEP)
-    worst = max(seconds for seconds, _, _ in steps) * 1e6
+    steps = ota.settling(TIME, output, drive_for(TIME, STARTS), STEP, HALF)
+    worst = max(seconds for seconds, _, _ in steps.values()) * 1e6
     assert worst == pytest.approx(settle_us, abs=0.02)
     assert (worst <= 10) == (settle_us <= 10)
-    assert all(settled for _, settled, _ in steps)
+    assert all(settled for _, settled, _ in steps.values())
 
 
 @pytest.mark.parametrize("rise_us, fall_us", [(4.0, 8.0), (8.0, 4.0)])
 def test_settling_takes_the_slower_step(rise_us, fall_us):
     output = settling_wave(TIME, [(HALF, STEP, tau_for(rise_us * 1e-6)), (2 * HALF, -STEP, tau_for(fall_us * 1e-6))])
-    steps = ota.settling(TIME, output, drive_for(TIME, STARTS), STEP)
-    assert [seconds * 1e6 for seconds, _, _ in steps] == pytest.approx([rise_us, fall_us], abs=0.02)
-    assert [step > 0 for _, _, step in steps] == [True, False]
+    steps = ota.settling(TIME, output, drive_for(TIME, STARTS), STEP, HALF)
+    assert steps["rise"][0] * 1e6 == pytest.approx(rise_us, abs=0.02)
+    assert steps["fall"][0] * 1e6 == pytest.approx(fall_us, abs=0.02)
+    assert steps["rise"][2] == pytest.approx(STEP, rel=1e-3)
+    assert steps["fall"][2] == pytest.approx(-STEP, rel=1e-3)
 
 
 def test_settling_takes_the_last_exit_from_the_band():
-    band = ota.SETTLE_BAND * STEP
+    band = 1e-3 * STEP
     start = int(np.searchsorted(TIME, HALF))
     relative = TIME - TIME[start]
     output = np.full_like(TIME, VCM)
     output[start + 1:] = VCM + STEP
     output[start + 1:][relative[start + 1:] < 2e-6] = VCM + STEP - 3 * band
     output[start + 1:][(relative[start + 1:] >= 3e-6) & (relative[start + 1:] < 6e-6)] = VCM + STEP + 2 * band
-    seconds, settled, _ = ota.settling_time(TIME, output, TIME[start], 2 * HALF, STEP)
+    seconds, settled, _ = ota.settling_time(TIME, output, TIME[start], 2 * HALF, STEP, 1.0, HALF)
     assert settled
     assert seconds == pytest.approx(6e-6, abs=2 * (TIME[1] - TIME[0]))
 
 
 def test_a_drifting_output_never_settles():
     output = np.where(TIME >= HALF, VCM + STEP * (TIME - HALF) / HALF, VCM)
-    seconds, settled, _ = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP)
+    seconds, settled, _ = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP, 1.0, 50e-6)
     assert not settled
-    assert seconds == pytest.approx(HALF, rel=1e-3)
+    assert seconds == 50e-6
 
 
 def test_a_dead_output_never_settles():
     output = np.full_like(TIME, 0.0)
-    seconds, settled, _ = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP)
+    seconds, settled, _ = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP, 1.0, 50e-6)
     assert not settled
-    assert seconds == pytest.approx(HALF, rel=1e-3)
+    assert seconds == 50e-6
+
+
+def test_a_step_the_wrong_way_never_settles():
+    tau = tau_for(6e-6)
+    output = settling_wave(TIME, [(HALF, -STEP, tau)])
+    seconds, settled, step = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP, 1.0, 50e-6)
+    assert step == pytest.approx(-STEP, rel=1e-3)
+    assert not settled
+    assert seconds == 50e-6
 
 
 def test_a_step_source_that_never_moves_is_refused():
     with pytest.raises(ota.PostError, match="never moves"):
-        ota.settling(TIME, np.full_like(TIME, VCM), np.full_like(TIME, VCM), STEP)
+        ota.settling(TIME, np.full_like(TIME, VCM), np.full_like(TIME, VCM), STEP, HALF)
+
+
+@pytest.mark.parametrize("starts, levels, message", [
+    ([HALF], [VCM - 0.064], "rise, not one rise and one fall"),
+    ([HALF, 2 * HALF], [VCM - 0.064, VCM - 0.128], "rise, rise, not"),
+    ([HALF, 2 * HALF], [VCM + 0.064, VCM + 0.128], "fall, fall, not"),
+    ([HALF, 1.5 * HALF, 2 * HALF], [VCM - 0.064, VCM, VCM - 0.064], "rise, fall, rise, not"),
+])
+def test_anything_but_one_rise_and_one_fall_is_refused(starts, levels, message):
+    drive = np.full_like(TIME, VCM)
+    for start, level in zip(starts, levels):
+        drive[TIME >= start] = level
+    with pytest.raises(ota.PostError, match=message):
+        ota.settling(TIME, np.full_like(TIME, VCM), drive, STEP, HALF)
 
 
 # ---------------------------------------------------------------------------
@@ -232,9 +258,9 @@ def gain_curve(high, low, peak_db=68.0):
     """Gain against output level that crosses the 60 dB floor at VCM + high and VCM - low."""
     gain = np.full_like(LEVELS, peak_db)
     upper = LEVELS > VCM
-    gain[upper] = peak_db - (peak_db - ota.SWING_FLOOR_DB) * ((LEVELS[upper] - VCM) / high) ** 4
+    gain[upper] = peak_db - (peak_db - 60.0) * ((LEVELS[upper] - VCM) / high) ** 4
     lower = LEVELS < VCM
-    gain[lower] = peak_db - (peak_db - ota.SWING_FLOOR_DB) * ((VCM - LEVELS[lower]) / low) ** 4
+    gain[lower] = peak_db - (peak_db - 60.0) * ((VCM - LEVELS[lower]) / low) ** 4
     return gain
 
 
@@ -277,9 +303,28 @@ def write_rows(path, rows, header=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, settle_us=6.0, gbw_khz=500.0, margin=65.0, swing_mv=350.0):
+SETUP = {
+    "beta_min": 0.3,
+    "vcm": 0.6,
+    "step_v": 0.15,
+    "half_period_s": 62.5e-6,
+    "tran_stop_s": 187.5e-6,
+    "steps": 2,
+    "ac_stop_hz": 1e8,
+    "ac_points": 181,
+    "swing_points": 91,
+}
+
+
+def write_setup(folder, **changes):
+    setup = dict(SETUP, **changes)
+    lines = [f"{name} {value}" for name, value in setup.items() if value is not None]
+    (folder / "ota_setup.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, rise_us=6.0, fall_us=6.0, gbw_khz=500.0, margin=65.0, high_mv=350.0, low_mv=420.0):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ota_setup.txt").write_text(f"beta_min {BETA}\nvcm {VCM}\nstep_v {STEP}\n")
+    write_setup(folder)
 
     frequency = sweep()
     pole2 = second_pole_for_margin(3000, 200, margin)
@@ -289,12 +334,11 @@ def write_run(folder, settle_us=6.0, gbw_khz=500.0, margin=65.0, swing_mv=350.0)
     transfer = 1e4 / (1 + 1j * frequency / (BETA * gbw_khz * 1e3 / 1e4))
     write_rows(folder / "ota_transfer.dat", zip(frequency, transfer.real, transfer.imag))
 
-    tau = tau_for(settle_us * 1e-6)
-    output = settling_wave(TIME, [(HALF, STEP, tau), (2 * HALF, -STEP, tau)])
+    output = settling_wave(TIME, [(HALF, STEP, tau_for(rise_us * 1e-6)), (2 * HALF, -STEP, tau_for(fall_us * 1e-6))])
     drive = drive_for(TIME, STARTS)
     write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME, drive))
 
-    gain = 10 ** (gain_curve(swing_mv / 1e3, 0.42) / 20)
+    gain = 10 ** (gain_curve(high_mv / 1e3, low_mv / 1e3) / 20)
     write_rows(folder / "ota_swing_dc.dat", zip(np.full_like(LEVELS, 1.2), LEVELS), "# output level")
     write_rows(folder / "ota_swing_ac.dat", zip(np.full_like(LEVELS, 0.1), gain, 0 * gain), "# frequency, loop gain")
     return folder
@@ -322,6 +366,180 @@ def test_complete_run_prints_every_figure(tmp_path):
     assert values["settled"] == 1
 
 
+# ---------------------------------------------------------------------------
+# worse of two unequal values, in both orders
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise_us, fall_us", [(6.0, 14.0), (14.0, 6.0)])
+def test_whole_run_settling_is_the_slower_step(tmp_path, rise_us, fall_us):
+    code, values, _ = run_post(write_run(tmp_path / "run", rise_us=rise_us, fall_us=fall_us))
+    assert code == 0
+    assert values["settle_us"] == pytest.approx(14.0, abs=0.03)
+    assert values["settle_rise_us"] == pytest.approx(rise_us, abs=0.03)
+    assert values["settle_fall_us"] == pytest.approx(fall_us, abs=0.03)
+    assert values["settled"] == 1
+
+
+@pytest.mark.parametrize("high_mv, low_mv", [(420.0, 280.0), (280.0, 420.0)])
+def test_whole_run_swing_is_the_smaller_side(tmp_path, high_mv, low_mv):
+    code, values, _ = run_post(write_run(tmp_path / "run", high_mv=high_mv, low_mv=low_mv))
+    assert code == 0
+    assert values["swing_mv"] == pytest.approx(280.0, abs=1.0)
+    assert values["swing_high_mv"] == pytest.approx(high_mv, abs=1.0)
+    assert values["swing_low_mv"] == pytest.approx(low_mv, abs=1.0)
+
+
+# ---------------------------------------------------------------------------
+# records shorter than the testbench wrote
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cut_s", [2 * 62.5e-6 + 1e-6, 2 * 62.5e-6 - 1e-6])
+def test_transient_cut_short_is_refused(tmp_path, cut_s):
+    folder = write_run(tmp_path / "run", rise_us=6.0, fall_us=14.0)
+    kept = TIME <= cut_s
+    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(14e-6))])
+    write_rows(folder / "ota_tran.dat", zip(TIME[kept], output[kept], TIME[kept], drive_for(TIME, STARTS)[kept]))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "settle_us" not in values and "settled" not in values
+    assert "before the testbench's stop time 0.0001875 s" in message
+
+
+def test_unity_loop_cut_before_its_second_crossing_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep()
+    loop = shaped_loop(frequency, [(1.23e5, 70.0), (1.37e6, 40.0)])
+    write_rows(folder / "ota_unity.dat", zip(frequency, loop.real, loop.imag))
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["pm_deg"] == pytest.approx(40.0, abs=0.5)
+
+    kept = frequency <= 600e3
+    write_rows(folder / "ota_unity.dat", zip(frequency[kept], loop.real[kept], loop.imag[kept]))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "pm_deg" not in values
+    assert f"ota_unity.dat: {np.count_nonzero(kept)} rows, the testbench wrote 181" in message
+
+
+def test_sweep_ending_short_of_its_stop_frequency_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep(stop=1e7)
+    loop = 1e4 / (1 + 1j * frequency / 15.0)
+    write_rows(folder / "ota_transfer.dat", zip(frequency, loop.real, loop.imag))
+    write_setup(folder, ac_points=161)
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "gbw_khz" not in values
+    assert "ends at 1e+07 Hz, not at the testbench's 1e+08 Hz" in message
+
+
+def test_loop_gain_above_0_db_at_the_sweep_end_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep()
+    loop = shaped_loop(frequency, [(1.23e5, 70.0)])
+    loop[-3:] = 1.5
+    write_rows(folder / "ota_unity.dat", zip(frequency, loop.real, loop.imag))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "pm_deg" not in values
+    assert "still at or above 0 dB at 1e+08 Hz" in message
+
+
+@pytest.mark.parametrize("name", ["ota_swing_dc.dat", "ota_swing_ac.dat"])
+def test_swing_sweep_cut_short_is_refused(tmp_path, name):
+    folder = write_run(tmp_path / "run")
+    lines = (folder / name).read_text().splitlines()
+    (folder / name).write_text("\n".join(lines[:-1]) + "\n")
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "swing_mv" not in values
+    assert f"{name}: 90 rows, the testbench wrote 91" in message
+
+
+@pytest.mark.parametrize("rise", [True, False])
+def test_a_step_that_never_settles_prints_the_half_period_of_the_setup(tmp_path, rise):
+    folder = write_run(tmp_path / "run")
+    steps = [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))]
+    k = 0 if rise else 1
+    steps[k] = (steps[k][0], steps[k][1], 200e-6)
+    write_rows(folder / "ota_tran.dat", zip(TIME, settling_wave(TIME, steps), TIME, drive_for(TIME, STARTS)))
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["settled"] == 0
+    assert values["settle_us"] == 62.5
+    assert values["settle_rise_us" if rise else "settle_fall_us"] == 62.5
+    assert values["settle_fall_us" if rise else "settle_rise_us"] == pytest.approx(6.0, abs=0.02)
+
+
+# ---------------------------------------------------------------------------
+# other refusals
+# ---------------------------------------------------------------------------
+
+def test_transient_under_100_rows_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    time = np.linspace(0, 187.5e-6, 99)
+    drive = drive_for(time, STARTS)
+    write_rows(folder / "ota_tran.dat", zip(time, np.full_like(time, VCM), time, drive))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "settle_us" not in values
+    assert "ota_tran.dat: 99 rows, at least 100 needed" in message
+
+
+def test_time_columns_that_differ_are_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME * 1.001, drive_for(TIME, STARTS)))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "settle_us" not in values
+    assert "the two time columns differ" in message
+
+
+@pytest.mark.parametrize("beta, accepted", [(1.0, True), (1.0001, False), (0.0, False), (-0.3, False)])
+def test_beta_outside_0_to_1_is_refused(tmp_path, beta, accepted):
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, beta_min=beta)
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["gbw_khz"] == pytest.approx(150.0, rel=3e-3)
+    else:
+        assert code != 0
+        assert values == {}
+        assert f"beta_min {beta} is outside (0, 1]" in message
+
+
+def test_frequencies_out_of_order_are_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    lines = (folder / "ota_unity.dat").read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    (folder / "ota_unity.dat").write_text("\n".join(lines) + "\n")
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "pm_deg" not in values
+    assert "ota_unity.dat: frequencies are not positive and rising" in message
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"half_period_s": None}, "no value for half_period_s"),
+    ({"tran_stop_s": None}, "no value for tran_stop_s"),
+    ({"ac_stop_hz": None}, "no value for ac_stop_hz"),
+    ({"steps": 3}, "states 3 steps"),
+    ({"ac_points": 180.5}, "ac_points 180.5 is not a whole count"),
+    ({"swing_points": 0}, "swing_points 0 is not a whole count"),
+    ({"tran_stop_s": -1e-6}, "tran_stop_s -1e-06 is not positive"),
+])
+def test_garbled_setup_is_refused(tmp_path, changes, message):
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, **changes)
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert values == {}
+    assert message in stderr
+
+
 @pytest.mark.parametrize("name, figure", [
     ("ota_unity.dat", "pm_deg"),
     ("ota_transfer.dat", "gbw_khz"),
@@ -335,31 +553,32 @@ def test_missing_file_fails_and_prints_no_figure(tmp_path, name, figure):
     code, values, message = run_post(folder)
     assert code != 0
     assert figure not in values
-    assert name in message
+    assert f"{name}: no such file" in message
 
 
-@pytest.mark.parametrize("name, figure, damage", [
-    ("ota_unity.dat", "pm_deg", "1.0 2.0 garbage\n"),
-    ("ota_transfer.dat", "gbw_khz", "1.0 2.0\n"),
-    ("ota_tran.dat", "settle_us", "1e-3 nan 1e-3 0.6\n"),
-    ("ota_swing_ac.dat", "swing_mv", "0.1 1000 0\n"),
+@pytest.mark.parametrize("name, figure, damage, message", [
+    ("ota_unity.dat", "pm_deg", "1.0 2.0 garbage\n", "not a row of numbers"),
+    ("ota_transfer.dat", "gbw_khz", "1.0 2.0\n", "2 columns, expected 3"),
+    ("ota_tran.dat", "settle_us", "1e-3 nan 1e-3 0.6\n", "a value is not finite"),
+    ("ota_swing_ac.dat", "swing_mv", "0.1 1000 0\n", "92 rows, the testbench wrote 91"),
 ])
-def test_garbled_file_fails_and_prints_no_figure(tmp_path, name, figure, damage):
+def test_garbled_file_fails_and_prints_no_figure(tmp_path, name, figure, damage, message):
     folder = write_run(tmp_path / "run")
     with open(folder / name, "a") as stream:
         stream.write(damage)
-    code, values, _ = run_post(folder)
+    code, values, stderr = run_post(folder)
     assert code != 0
     assert figure not in values
+    assert message in stderr
 
 
 def test_missing_setup_value_fails(tmp_path):
     folder = write_run(tmp_path / "run")
-    (folder / "ota_setup.txt").write_text(f"beta_min {BETA}\nvcm {VCM}\n")
+    write_setup(folder, step_v=None)
     code, values, message = run_post(folder)
     assert code != 0
     assert values == {}
-    assert "step_v" in message
+    assert "no value for step_v" in message
 
 
 def test_transfer_loop_without_crossing_fails(tmp_path):
@@ -367,20 +586,11 @@ def test_transfer_loop_without_crossing_fails(tmp_path):
     frequency = sweep()
     flat = 0.5 + 0 * frequency
     write_rows(folder / "ota_transfer.dat", zip(frequency, flat, 0 * flat))
-    code, values, _ = run_post(folder)
+    code, values, message = run_post(folder)
     assert code != 0
     assert "gbw_khz" not in values
     assert "pm_deg" in values
-
-
-def test_never_settled_prints_the_window_as_a_failing_figure(tmp_path):
-    folder = write_run(tmp_path / "run")
-    output = np.where(TIME >= HALF, VCM + STEP * (TIME - HALF) / HALF, VCM)
-    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME, drive_for(TIME, STARTS)))
-    code, values, _ = run_post(folder)
-    assert code == 0
-    assert values["settled"] == 0
-    assert values["settle_us"] > 10
+    assert "never falls through 0 dB" in message
 
 
 def test_no_run_folder_fails():
@@ -389,3 +599,4 @@ def test_no_run_folder_fails():
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert done.stdout == ""
+    assert "give the run folder" in done.stderr

@@ -23,6 +23,11 @@ class PostError(Exception):
 # reading
 # ---------------------------------------------------------------------------
 
+SETUP_KEYS = ("beta_min", "vcm", "step_v", "half_period_s", "tran_stop_s",
+              "steps", "ac_stop_hz", "ac_points", "swing_points")
+STEPS = 2
+
+
 def read_setup(path):
     path = Path(path)
     if not path.is_file():
@@ -41,22 +46,32 @@ def read_setup(path):
         if not math.isfinite(value):
             raise PostError(f"{path.name} line {number}: {words[1]!r} is not finite")
         setup[words[0]] = value
-    for key in ("beta_min", "vcm", "step_v"):
+    for key in SETUP_KEYS:
         if key not in setup:
             raise PostError(f"{path.name}: no value for {key}")
     if not 0 < setup["beta_min"] <= 1:
         raise PostError(f"{path.name}: beta_min {setup['beta_min']} is outside (0, 1]")
-    if setup["step_v"] <= 0:
-        raise PostError(f"{path.name}: step_v {setup['step_v']} is not positive")
+    for key in ("step_v", "half_period_s", "tran_stop_s", "ac_stop_hz"):
+        if setup[key] <= 0:
+            raise PostError(f"{path.name}: {key} {setup[key]} is not positive")
+    for key in ("steps", "ac_points", "swing_points"):
+        if setup[key] != int(setup[key]) or setup[key] < 1:
+            raise PostError(f"{path.name}: {key} {setup[key]:g} is not a whole count")
+        setup[key] = int(setup[key])
+    if setup["steps"] != STEPS:
+        raise PostError(f"{path.name}: the testbench states {setup['steps']} steps, and one rising and one falling are read")
     return setup
 
 
-def read_table(path, columns, rows_min=2):
-    """The numeric rows of a wrdata file, '#' lines skipped, as an array of the given width."""
+def read_table(path, columns, rows_min=2, rows=None):
+    """The numeric rows of a wrdata file, '#' lines skipped, as an array of the given width.
+
+    With rows given, any other count is refused; the testbench states how many it wrote.
+    """
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path.name}: no such file")
-    rows = []
+    found = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
@@ -69,19 +84,25 @@ def read_table(path, columns, rows_min=2):
             raise PostError(f"{path.name} line {number}: not a row of numbers") from None
         if not all(map(math.isfinite, values)):
             raise PostError(f"{path.name} line {number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < rows_min:
-        raise PostError(f"{path.name}: {len(rows)} rows, at least {rows_min} needed")
-    return np.array(rows)
+        found.append(values)
+    if rows is not None and len(found) != rows:
+        raise PostError(f"{path.name}: {len(found)} rows, the testbench wrote {rows}")
+    if len(found) < rows_min:
+        raise PostError(f"{path.name}: {len(found)} rows, at least {rows_min} needed")
+    return np.array(found)
 
 
-def read_loop(path):
-    table = read_table(path, 3)
+def read_loop(path, points, stop_hz):
+    """Frequency and complex loop gain of a whole AC sweep."""
+    name = Path(path).name
+    table = read_table(path, 3, rows=points)
     frequency, loop = table[:, 0], table[:, 1] + 1j * table[:, 2]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise PostError(f"{Path(path).name}: frequencies are not positive and rising")
+        raise PostError(f"{name}: frequencies are not positive and rising")
+    if abs(frequency[-1] / stop_hz - 1) > 1e-6:
+        raise PostError(f"{name}: the sweep ends at {frequency[-1]:g} Hz, not at the testbench's {stop_hz:g} Hz")
     if np.any(loop == 0):
-        raise PostError(f"{Path(path).name}: the loop gain is zero at some frequency")
+        raise PostError(f"{name}: the loop gain is zero at some frequency")
     return frequency, loop
 
 
@@ -103,6 +124,8 @@ def crossings(frequency, loop):
         found.append((math.exp(at), 180.0 + phase[k] + share * (phase[k + 1] - phase[k])))
     if not found:
         raise PostError("the loop gain never falls through 0 dB")
+    if magnitude[-1] >= 0:
+        raise PostError(f"the loop gain is still at or above 0 dB at {frequency[-1]:g} Hz, the end of the sweep")
     return found
 
 
@@ -117,14 +140,17 @@ def unity_figures(frequency, loop):
 # ---------------------------------------------------------------------------
 
 def step_starts(time, drive, tolerance=1e-6):
-    """Times at which the step source leaves a level it has held."""
+    """Index of each point at which the step source leaves a level it has held."""
     moving = np.abs(np.diff(drive)) > tolerance
-    starts = np.nonzero(moving & ~np.concatenate(([False], moving[:-1])))[0]
-    return [time[k] for k in starts]
+    return list(np.nonzero(moving & ~np.concatenate(([False], moving[:-1])))[0])
 
 
-def settling_time(time, output, start, end, step_expected):
-    """Last exit from the band around the final value; (seconds after start, settled, step in volts)."""
+def settling_time(time, output, start, end, step_expected, sense, half_period):
+    """Last exit from the band around the final value; (seconds after start, settled, step in volts).
+
+    A step that does not settle, is less than half the expected size or goes
+    the wrong way is given the half period.
+    """
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 10:
         raise PostError(f"the window from {start:g} s to {end:g} s holds fewer than 10 points")
@@ -135,8 +161,8 @@ def settling_time(time, output, start, end, step_expected):
     step = final - v[0]
     band = SETTLE_BAND * abs(step)
     error = np.abs(v - final)
-    if abs(step) < STEP_MIN_FRACTION * step_expected or np.any(error[tail] > band):
-        return window, False, step
+    if step * sense < STEP_MIN_FRACTION * step_expected or np.any(error[tail] > band):
+        return half_period, False, step
     outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
         return 0.0, True, step
@@ -145,15 +171,25 @@ def settling_time(time, output, start, end, step_expected):
     return t[k] + share * (t[k + 1] - t[k]) - t[0], True, step
 
 
-def settling(time, output, drive, step_expected):
-    """(seconds, settled, step in volts) of every step of the drive, in order."""
+def settling(time, output, drive, step_expected, half_period):
+    """{'rise': (seconds, settled, step), 'fall': ...} of the one rising and one falling output step.
+
+    The charge-transfer network inverts, so the output rises where the drive falls.
+    """
     if np.any(np.diff(time) <= 0):
         raise PostError("transient times are not rising")
     starts = step_starts(time, drive)
     if not starts:
         raise PostError("the step source never moves")
-    ends = starts[1:] + [time[-1]]
-    return [settling_time(time, output, start, end, step_expected) for start, end in zip(starts, ends)]
+    ends = starts[1:] + [len(time) - 1]
+    directions = ["rise" if drive[end] < drive[start] else "fall" for start, end in zip(starts, ends)]
+    if sorted(directions) != ["fall", "rise"]:
+        raise PostError(f"the output steps are {', '.join(directions)}, not one rise and one fall")
+    result = {}
+    for start, end, direction in zip(starts, ends, directions):
+        sense = 1.0 if direction == "rise" else -1.0
+        result[direction] = settling_time(time, output, time[start], time[end], step_expected, sense, half_period)
+    return result
 
 
 # ---------------------------------------------------------------------------
@@ -203,14 +239,14 @@ def figures(folder):
         return
 
     try:
-        frequency, loop = read_loop(folder / "ota_unity.dat")
+        frequency, loop = read_loop(folder / "ota_unity.dat", setup["ac_points"], setup["ac_stop_hz"])
         _, margin = unity_figures(frequency, loop)
         yield "pm_deg", margin
     except PostError as error:
         yield error
 
     try:
-        frequency, loop = read_loop(folder / "ota_transfer.dat")
+        frequency, loop = read_loop(folder / "ota_transfer.dat", setup["ac_points"], setup["ac_stop_hz"])
         crossover, margin = unity_figures(frequency, loop)
         yield "gbw_khz", crossover / setup["beta_min"] / 1e3
         yield "fc_transfer_khz", crossover / 1e3
@@ -223,24 +259,23 @@ def figures(folder):
         if not np.array_equal(table[:, 0], table[:, 2]):
             raise PostError("ota_tran.dat: the two time columns differ")
         time, output, drive = table[:, 0], table[:, 1], table[:, 3]
-        steps = settling(time, output, drive, setup["step_v"])
-        yield "settle_us", max(seconds for seconds, _, _ in steps) * 1e6
-        for direction in ("rise", "fall"):
-            chosen = [seconds for seconds, _, step in steps if (step > 0) == (direction == "rise")]
-            if chosen:
-                yield f"settle_{direction}_us", max(chosen) * 1e6
-        yield "settled", float(all(settled for _, settled, _ in steps))
+        if time[-1] < setup["tran_stop_s"] * (1 - 1e-6):
+            raise PostError(f"ota_tran.dat ends at {time[-1]:g} s, before the testbench's stop time {setup['tran_stop_s']:g} s")
+        steps = settling(time, output, drive, setup["step_v"], setup["half_period_s"])
+        yield "settle_us", max(steps["rise"][0], steps["fall"][0]) * 1e6
+        yield "settle_rise_us", steps["rise"][0] * 1e6
+        yield "settle_fall_us", steps["fall"][0] * 1e6
+        yield "settled", float(steps["rise"][1] and steps["fall"][1])
     except PostError as error:
         yield error
 
     try:
-        levels = read_table(folder / "ota_swing_dc.dat", 2, rows_min=3)[:, 1]
-        table = read_table(folder / "ota_swing_ac.dat", 3, rows_min=3)
+        points = setup["swing_points"]
+        levels = read_table(folder / "ota_swing_dc.dat", 2, rows=points)[:, 1]
+        table = read_table(folder / "ota_swing_ac.dat", 3, rows=points)
         loop = table[:, 1] + 1j * table[:, 2]
         if np.any(loop == 0):
             raise PostError("ota_swing_ac.dat: the loop gain is zero at some level")
-        if len(loop) != len(levels):
-            raise PostError(f"{len(levels)} output levels against {len(loop)} gain points")
         high, low = swing(levels, 20 * np.log10(np.abs(loop)), setup["vcm"])
         yield "swing_mv", min(high, low) * 1e3
         yield "swing_high_mv", high * 1e3

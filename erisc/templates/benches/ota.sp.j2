@@ -18,6 +18,11 @@ miller_ota testbench: charge-transfer settling, loop gain, swing and supply curr
 {% set t_fall = 5 * half %}
 {% set t_stop = 6 * half %}
 {% set edge = half / 1000 %}
+{% set ac_start = 0.1 %}
+{% set ac_decades = 9 %}
+{% set ac_per_decade = 20 %}
+{% set ac_stop = ac_start * 10 ** ac_decades %}
+{% set swing_levels = range(-450, 451, 10) | list %}
 {% macro n(value) %}{{ '%.9g' % value }}{% endmacro %}
 
 * Synthesis gives the smallest feedback factor, beta_min = {{ beta_min }} ({{ opamp.beta_opamp }}, whose
@@ -62,6 +67,12 @@ set num_threads=1
 echo "beta_min {{ beta_min }}" > ota_setup.txt
 echo "vcm {{ vcm }}" >> ota_setup.txt
 echo "step_v {{ step }}" >> ota_setup.txt
+echo "half_period_s {{ n(half) }}" >> ota_setup.txt
+echo "tran_stop_s {{ n(t_stop) }}" >> ota_setup.txt
+echo "steps 2" >> ota_setup.txt
+echo "ac_stop_hz {{ n(ac_stop) }}" >> ota_setup.txt
+echo "ac_points {{ ac_per_decade * ac_decades + 1 }}" >> ota_setup.txt
+echo "swing_points {{ swing_levels | length }}" >> ota_setup.txt
 
 * power-down, wake-up in reset, then one rising and one falling step
 tran {{ n(edge) }} {{ n(t_stop) }} 0 {{ n(edge / 2) }}
@@ -73,7 +84,7 @@ print idd_ua idd_off_na
 wrdata ota_tran.dat v(out) v(vs)
 
 * loop gain at beta = 1
-ac dec 20 0.1 100meg
+ac dec {{ ac_per_decade }} {{ n(ac_start) }} {{ n(ac_stop) }}
 let loop = -v(out) / v(fb)
 let gain_db = db(loop[0])
 print gain_db
@@ -83,7 +94,7 @@ wrdata ota_unity.dat loop
 alter vrst dc = 0
 alter vsel dc = 1
 alter rdc = 1e9
-ac dec 20 0.1 100meg
+ac dec {{ ac_per_decade }} {{ n(ac_start) }} {{ n(ac_stop) }}
 let loop = -v(out) / v(fb)
 wrdata ota_transfer.dat loop
 
@@ -97,7 +108,7 @@ print offset_mv
 echo "# output level" > ota_swing_dc.dat
 echo "# frequency, loop gain" > ota_swing_ac.dat
 set appendwrite
-foreach level{% for step_mv in range(-450, 451, 10) %} {{ '%.2f' % (step_mv / 1000) }}{% endfor %}
+foreach level{% for step_mv in swing_levels %} {{ '%.2f' % (step_mv / 1000) }}{% endfor %}
 
   alter vloop dc = $level
   op

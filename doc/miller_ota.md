@@ -219,10 +219,12 @@ The op-amp starts in power-down with OUT parked, EN and the bias current
 step at one half clock period, and the op-amp sits in unity feedback (reset)
 until the third. A 150 mV step up at the fourth and back at the fifth is
 applied through Cs = 1.4 pF onto Cf = 0.6 pF (beta = 0.3) with the 4 pF
-load. Settling is the last exit from a band of 0.1 % of each step around its
-final value, which is the mean over the last 5 % of the half period. A step
-that is not inside the band over that time, or that reaches less than half
-of its 150 mV, prints the half period as a failing figure and settled = 0.
+load. This is the assumed network of section 2, with which every figure of
+this section was made at commit d931769, the first cells commit. Settling is
+the last exit from a band of 0.1 % of each step around its final value,
+which is the mean over the last 5 % of the half period. A step that is not
+inside the band over that time, or that reaches less than half of its
+150 mV, prints the half period as a failing figure and settled = 0.
 
 The AC figures come from a voltage injected between OUT and the feedback
 network. gbw_khz is the first downward 0 dB crossing of the
@@ -233,6 +235,17 @@ disconnected so that the load is 4 pF. gain_db is the beta = 1 loop gain at
 DC shift between OUT and INN, from VCM - 450 mV to VCM + 450 mV in 10 mV
 steps, while the inputs stay at VCM. A side whose gain stays above 60 dB to
 the end of the sweep is given the sweep's extent.
+
+The testbench writes its half period, transient stop time, step count, AC
+stop frequency and the point counts of its AC and swing sweeps into
+ota_setup.txt. The post-processing refuses a record with any other row
+count, a transient that ends before the stop time, anything but one rising
+and one falling output step, and a loop-gain sweep that ends short of its
+stop frequency or still above 0 dB. At tt, tests/test_ota_hand.py holds
+gain_db to the hand gain of section 4.2 (1 dB), pm_deg to the estimate of
+section 4.3 with the testbench's load (2 deg), settle_us to
+ln(1000) / (2 pi fc) of the charge-transfer crossover (ratio 0.8 to 1.4),
+and each swing edge to 60 dB in a separate open-loop deck.
 
 The figures below were made by
 `signoff sim -j 2 CONFIG ota --schematic` from the project root, with a
@@ -259,30 +272,42 @@ GBW and current comparisons at tt on every run.
 
 ## 8. Planted fault
 
-The mis_sized_tail fault puts M5 at a quarter of its width with the same
-finger count (w = 0.24 um). A copy of the design file with that change was
-rendered with `erisc netlist fault.toml --out netlist` into a scratch folder
-and simulated with `signoff sim -j 2 CONFIG ota --schematic` on a scratch
-configuration that reads that netlist. The figures are below.
+The mis_sized_tail fault (tests/faults/mis_sized_tail.patch) puts M5 at a
+quarter of its width with the same finger count (w = 0.24 um). Its figures
+below were made at commit f821531 with the synthesised network of section 2,
+on the extracted netlist. A clone was patched and rebuilt with
+`make build views-commit`, and `signoff sim signoff/ecg_lpf.toml ota -j 1`
+was run from its root. The design column is the worst corner of the passing
+design, from the same commands on an unpatched clone.
 
-| figure     | tt    | ss_cold | ss_hot | ff_hot | row             |
-|------------|-------|---------|--------|--------|-----------------|
-| gbw_khz    | 187   | 148     | 115    | 222    | fails at all four |
-| settle_us  | 18.9  | 24.5    | 30.9   | 17.3   | fails at all four |
-| idd_ua     | 1.369 | 1.332   | 1.347  | 1.404  | window fails at three |
-| pm_deg     | 80.5  | 83.8    | 82.8   | 77.0   | passes          |
-| gain_db    | 70.8  | 71.7    | 67.3   | 67.7   | passes          |
+| figure    | tt    | ss_cold | ss_hot | ff_hot | design | row                                           |
+|-----------|-------|---------|--------|--------|--------|-----------------------------------------------|
+| gbw_khz   | 182.2 | 144.7   | 112.7  | 216.8  | 416.5  | ota_gbw fails at all four                     |
+| settle_us | 12.97 | 16.94   | 21.11  | 11.41  | 4.94   | ota_settle fails at all four                  |
+| idd_ua    | 1.369 | 1.332   | 1.346  | 1.404  | 1.459  | ota_idd_window fails at three, ota_idd passes |
+| pm_deg    | 81.4  | 84.0    | 83.3   | 78.6   | 68.4   | ota_pm passes                                 |
+| gain_db   | 70.95 | 71.77   | 67.32  | 68.49  | 67.39  | ota_gain passes                               |
 
-As the design review expected (DR-10), the fault raises the phase margin
-and keeps the gain, and it is caught by GBW, settling and, except at ff_hot,
-the current window.
+On the schematic netlist (the same command with `--schematic`) the worst
+GBW, settling and current figures are 114.5 kHz, 21.04 us and 1.332 uA,
+and every row fails or passes at the same corners.
+
+As the design review expected (DR-10), the fault raises the phase margin and
+keeps the gain. It is caught by the same rows at the same corners as with the
+assumed network of commit d931769: GBW and settling at all four, and the
+current window at all but ff_hot, where 1.404 uA is 0.3 % inside. The
+synthesised network has a larger feedback factor and a smaller load, so the
+faulty op-amp settles faster than it did with the assumed one (21.1 us worst,
+against 30.9 us). At ff_hot it misses ota_gbw by 12 % and ota_settle by 14 %.
 
 ## 9. Further runs
 
-The bias of the testbench is fixed, so the same testbench was also run at
-three corners with the bias current scaled as a rppd-based reference would
-scale it (0.714 at ss_cold, 1.074 at ss_hot, 1.313 at ff_hot). These runs
-used a scratch copy of the design file and ngspice directly.
+Every run of this section was made at commit d931769, the first cells
+commit, with the assumed network of section 2. The bias of the testbench is
+fixed, so the same testbench was also run at three corners with the bias
+current scaled as a rppd-based reference would scale it (0.714 at ss_cold,
+1.074 at ss_hot, 1.313 at ff_hot). These runs used a scratch copy of the
+design file and ngspice directly.
 
 | corner  | IBIAS (uA) | idd_ua | gbw_khz | pm_deg | settle_us |
 |---------|------------|--------|---------|--------|-----------|
@@ -304,8 +329,10 @@ way with the nominal bias. Every target was met.
 
 - beta_min and the load come from synthesis, without the routing on the
   virtual grounds, which will lower the real feedback factor.
-- Every figure is on the schematic netlist. The layout's parasitics on x1
-  and OUT will lower the phase margin, which has 3.9 deg in hand at ff_hot.
+- The figures of sections 3 to 7 and 9 are on the schematic netlist with
+  the assumed network. Sections 2.1 and 8 are after RC extraction with the
+  synthesised network, where the phase margin keeps 8.4 deg in hand at
+  ff_hot (68.4 deg, commit f821531, section 8).
 - The testbench bias is ideal and fixed. The current window holds the
   op-amp's own mirror ratios, not the bias_gen's spread.
 - At ff_hot the quarter-width tail leaves the current 0.3 % inside the
