@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from erisc import records
 from erisc.netlist import environment
 
 TEMPLATE = "verify/fl_filter_tran.sp.j2"
@@ -162,42 +163,9 @@ def run(deck, timeout_s=RUN_TIMEOUT_S):
 # reading
 # ---------------------------------------------------------------------------
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise VerifyError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise VerifyError(f"{where}: {text!r} is not finite")
-    return value
-
-
 def read_setup(path):
     path = Path(path)
-    if not path.is_file():
-        raise VerifyError(f"{path.name}: no such file")
-    setup = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        where = f"{path.name} line {number}"
-        if words[0] not in SETUP_KEYS:
-            raise VerifyError(f"{where}: unknown name {words[0]!r}")
-        if words[0] in setup:
-            raise VerifyError(f"{where}: {words[0]} given twice")
-        values = [_number(word, where) for word in words[1:]]
-        if words[0] == "tones_hz":
-            if not values:
-                raise VerifyError(f"{where}: no tones")
-            setup["tones_hz"] = values
-        elif len(values) != 1:
-            raise VerifyError(f"{where}: expected 'name value', got {line!r}")
-        else:
-            setup[words[0]] = values[0]
-    for key in SETUP_KEYS:
-        if key not in setup:
-            raise VerifyError(f"{path.name}: no value for {key}")
+    setup = records.read_setup(path, SETUP_KEYS, lists=("tones_hz",), error=VerifyError)
 
     setup["settle_periods"] = _whole(setup["settle_periods"], f"{path.name}: settle_periods", 0)
     setup["record_periods"] = _whole(setup["record_periods"], f"{path.name}: record_periods", 2)
@@ -214,23 +182,9 @@ def read_setup(path):
 
 def read_record(path):
     """Time and v(vout) columns of a wrdata file, time never falling."""
-    path = Path(path)
-    if not path.is_file():
-        raise VerifyError(f"{path.name}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split()
-        where = f"{path.name} line {number}"
-        if len(words) != 2:
-            raise VerifyError(f"{where}: {len(words)} columns, expected 2")
-        rows.append([_number(word, where) for word in words])
-    if len(rows) < 2:
-        raise VerifyError(f"{path.name}: {len(rows)} rows, at least 2 needed")
-    table = np.array(rows)
+    table = records.read_table(path, 2, error=VerifyError)
     if np.any(np.diff(table[:, 0]) < 0):
-        raise VerifyError(f"{path.name}: time falls back")
+        raise VerifyError(f"{Path(path).name}: time falls back")
     return table[:, 0], table[:, 1]
 
 

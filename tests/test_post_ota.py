@@ -557,9 +557,9 @@ def test_missing_file_fails_and_prints_no_figure(tmp_path, name, figure):
 
 
 @pytest.mark.parametrize("name, figure, damage, message", [
-    ("ota_unity.dat", "pm_deg", "1.0 2.0 garbage\n", "not a row of numbers"),
+    ("ota_unity.dat", "pm_deg", "1.0 2.0 garbage\n", "line 182: 'garbage' is not a number"),
     ("ota_transfer.dat", "gbw_khz", "1.0 2.0\n", "2 columns, expected 3"),
-    ("ota_tran.dat", "settle_us", "1e-3 nan 1e-3 0.6\n", "a value is not finite"),
+    ("ota_tran.dat", "settle_us", "1e-3 nan 1e-3 0.6\n", "'nan' is not finite"),
     ("ota_swing_ac.dat", "swing_mv", "0.1 1000 0\n", "92 rows, the testbench wrote 91"),
 ])
 def test_garbled_file_fails_and_prints_no_figure(tmp_path, name, figure, damage, message):
@@ -569,6 +569,21 @@ def test_garbled_file_fails_and_prints_no_figure(tmp_path, name, figure, damage,
     code, values, stderr = run_post(folder)
     assert code != 0
     assert figure not in values
+    assert message in stderr
+
+
+@pytest.mark.parametrize("line, message", [
+    ("vcm 0.6\nstep_mv 150\n", "ota_setup.txt line 3: unknown name 'step_mv'"),
+    ("vcm 0.6\nsteps 2\n", "ota_setup.txt line 7: steps given twice"),
+    ("vcm 0.6 0.7\n", "ota_setup.txt line 2: expected 'name value', got 'vcm 0.6 0.7'"),
+])
+def test_unknown_or_repeated_setup_line_is_refused(tmp_path, line, message):
+    folder = write_run(tmp_path / "run")
+    text = (folder / "ota_setup.txt").read_text()
+    (folder / "ota_setup.txt").write_text(text.replace("vcm 0.6\n", line, 1))
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert values == {}
     assert message in stderr
 
 

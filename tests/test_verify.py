@@ -286,7 +286,7 @@ def test_missing_setup_is_refused(tmp_path):
     ({"fclk": "8k"}, r"line 1: '8k' is not a number"),
     ({"record": "1600.5"}, "record_periods 1600.5 is not a whole number"),
     ({"record": "1"}, "record_periods 1 is not a whole number of at least 2"),
-    ({"tones": ""}, "line 2: no tones"),
+    ({"tones": ""}, "line 2: no value for tones_hz"),
     ({"tones": "0 20"}, "tone 0 Hz is not positive"),
     ({"tones": "20 100 20"}, "tone 20 Hz is given twice"),
     ({"amplitude": "0"}, "amplitude_v 0 is not positive"),

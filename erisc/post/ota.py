@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from erisc import records
+
 SETTLE_BAND = 1e-3
 SETTLE_TAIL = 0.05
 STEP_MIN_FRACTION = 0.5
@@ -29,67 +31,24 @@ STEPS = 2
 
 
 def read_setup(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path.name}: no such file")
-    setup = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise PostError(f"{path.name} line {number}: expected 'name value', got {line!r}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise PostError(f"{path.name} line {number}: {words[1]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PostError(f"{path.name} line {number}: {words[1]!r} is not finite")
-        setup[words[0]] = value
-    for key in SETUP_KEYS:
-        if key not in setup:
-            raise PostError(f"{path.name}: no value for {key}")
+    setup = records.read_setup(path, SETUP_KEYS, error=PostError)
+    name = Path(path).name
     if not 0 < setup["beta_min"] <= 1:
-        raise PostError(f"{path.name}: beta_min {setup['beta_min']} is outside (0, 1]")
+        raise PostError(f"{name}: beta_min {setup['beta_min']} is outside (0, 1]")
     for key in ("step_v", "half_period_s", "tran_stop_s", "ac_stop_hz"):
         if setup[key] <= 0:
-            raise PostError(f"{path.name}: {key} {setup[key]} is not positive")
+            raise PostError(f"{name}: {key} {setup[key]} is not positive")
     for key in ("steps", "ac_points", "swing_points"):
         if setup[key] != int(setup[key]) or setup[key] < 1:
-            raise PostError(f"{path.name}: {key} {setup[key]:g} is not a whole count")
+            raise PostError(f"{name}: {key} {setup[key]:g} is not a whole count")
         setup[key] = int(setup[key])
     if setup["steps"] != STEPS:
-        raise PostError(f"{path.name}: the testbench states {setup['steps']} steps, and one rising and one falling are read")
+        raise PostError(f"{name}: the testbench states {setup['steps']} steps, and one rising and one falling are read")
     return setup
 
 
 def read_table(path, columns, rows_min=2, rows=None):
-    """The numeric rows of a wrdata file, '#' lines skipped, as an array of the given width.
-
-    With rows given, any other count is refused; the testbench states how many it wrote.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path.name}: no such file")
-    found = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split()
-        if len(words) != columns:
-            raise PostError(f"{path.name} line {number}: {len(words)} columns, expected {columns}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise PostError(f"{path.name} line {number}: not a row of numbers") from None
-        if not all(map(math.isfinite, values)):
-            raise PostError(f"{path.name} line {number}: a value is not finite")
-        found.append(values)
-    if rows is not None and len(found) != rows:
-        raise PostError(f"{path.name}: {len(found)} rows, the testbench wrote {rows}")
-    if len(found) < rows_min:
-        raise PostError(f"{path.name}: {len(found)} rows, at least {rows_min} needed")
-    return np.array(found)
+    return records.read_table(path, columns, rows_min, rows, error=PostError)
 
 
 def read_loop(path, points, stop_hz):

@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# records.py  readers of testbench setup files and wrdata tables
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def number(text, where, error=ValueError):
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_setup(path, keys, lists=(), error=ValueError):
+    """The 'name value' lines of a setup file, every name of keys once and no other.
+
+    A name in lists takes one or more values and is given as a list.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path.name}: no such file")
+    setup = {}
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{path.name} line {line_number}"
+        name = words[0]
+        if name not in keys:
+            raise error(f"{where}: unknown name {name!r}")
+        if name in setup:
+            raise error(f"{where}: {name} given twice")
+        values = [number(word, where, error) for word in words[1:]]
+        if name in lists:
+            if not values:
+                raise error(f"{where}: no value for {name}")
+            setup[name] = values
+        elif len(values) != 1:
+            raise error(f"{where}: expected 'name value', got {line!r}")
+        else:
+            setup[name] = values[0]
+    for key in keys:
+        if key not in setup:
+            raise error(f"{path.name}: no value for {key}")
+    return setup
+
+
+def read_table(path, columns, rows_min=2, rows=None, error=ValueError):
+    """The numeric rows of a wrdata file, '#' lines skipped, as an array of the given width.
+
+    With rows given, any other count is refused, because the testbench states
+    how many it wrote.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path.name}: no such file")
+    found = []
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        where = f"{path.name} line {line_number}"
+        if len(words) != columns:
+            raise error(f"{where}: {len(words)} columns, expected {columns}")
+        found.append([number(word, where, error) for word in words])
+    if rows is not None and len(found) != rows:
+        raise error(f"{path.name}: {len(found)} rows, the testbench wrote {rows}")
+    if len(found) < rows_min:
+        raise error(f"{path.name}: {len(found)} rows, at least {rows_min} needed")
+    return np.array(found)
