@@ -405,6 +405,38 @@ def test_transient_cut_short_is_refused(tmp_path, cut_s):
     assert "before the testbench's stop time 0.0001875 s" in message
 
 
+@pytest.mark.parametrize("shortfall, accepted", [(5e-7, True), (2e-6, False)])
+def test_transient_end_either_side_of_the_stop_time(tmp_path, shortfall, accepted):
+    folder = write_run(tmp_path / "run")
+    time = TIME * (1 - shortfall)
+    output = settling_wave(time, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    write_rows(folder / "ota_tran.dat", zip(time, output, time, drive_for(time, STARTS)))
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["settle_us"] == pytest.approx(6.0, abs=0.02)
+    else:
+        assert code != 0
+        assert "settle_us" not in values
+        assert "before the testbench's stop time 0.0001875 s" in message
+
+
+@pytest.mark.parametrize("shortfall, accepted", [(5e-7, True), (2e-6, False)])
+def test_sweep_end_either_side_of_the_stop_frequency(tmp_path, shortfall, accepted):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep() * (1 - shortfall)
+    loop = 1e4 / (1 + 1j * frequency / 15.0)
+    write_rows(folder / "ota_transfer.dat", zip(frequency, loop.real, loop.imag))
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["gbw_khz"] == pytest.approx(500.0, rel=3e-3)
+    else:
+        assert code != 0
+        assert "gbw_khz" not in values
+        assert "not at the testbench's 1e+08 Hz" in message
+
+
 def test_unity_loop_cut_before_its_second_crossing_is_refused(tmp_path):
     folder = write_run(tmp_path / "run")
     frequency = sweep()
