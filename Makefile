@@ -9,9 +9,9 @@ CELLS   := miller_ota tgate
 SIGNOFF := signoff/ecg_lpf.toml
 TESTS   ?= tests
 
-.PHONY: all build synth netlist layout views-commit test test-synth signoff clean
+.PHONY: all build synth netlist layout kit-rules crossings probe views-commit test test-synth signoff clean
 
-all: build signoff
+all: build kit-rules signoff
 
 # ---------------------------------------------------------------------------
 # build
@@ -29,6 +29,11 @@ layout: netlist
 	@for cell in $(CELLS); do \
 	  $(ERISC) layout $(DESIGN) --cell $$cell || exit 1; \
 	done
+
+# LU.b and the wide-line spacing rules, measured again on every cell. A GDS
+# that is missing fails, so build first.
+kit-rules:
+	$(ERISC) kit-rules $(CELLS:%=build/gds/%.gds)
 
 # Copy the fresh render over the committed views; signoff's rebuilt check
 # holds the two equal.
@@ -52,6 +57,31 @@ test-synth:
 
 signoff:
 	signoff run $(SIGNOFF)
+
+# Corner crossings of the first cells on extracted netlists, outside CI
+# (doc/crossings.md)
+crossings: build
+	signoff sim signoff/crossings.toml tgate
+	signoff sim signoff/crossings.toml ota
+
+# Simulation cost of the two-integrator probe, outside CI (doc/budget.md).
+# The extracted netlists are those of the last sign-off run.
+PERIODS        ?= 80
+PROBE_VARIANTS ?= plain save klu breakpoints loose step fast strict
+
+probe:
+	rm -rf build/probe
+	@for netlists in schematic extracted; do \
+	  if [ $$netlists = schematic ]; then cells=cells; else cells=build/signoff/ecg_lpf/netlists; fi; \
+	  out=build/probe/$$netlists; \
+	  echo "probe: $$netlists tight"; \
+	  $(PYTHON) -m erisc.probe --netlists $$cells --variant tight --periods $(PERIODS) --out $$out/tight || exit 1; \
+	  for variant in $(PROBE_VARIANTS); do \
+	    echo "probe: $$netlists $$variant"; \
+	    $(PYTHON) -m erisc.probe --netlists $$cells --variant $$variant --periods $(PERIODS) \
+	      --out $$out/$$variant --tight $$out/tight || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

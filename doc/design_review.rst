@@ -127,7 +127,10 @@ measured at all.
      - high
      - Whole run within 100 core-minutes, at most 0.2 s per simulated period
        of the extracted filter.
-     - open: cost probe and ``doc/budget.md``
+     - open: the cost probe of ``doc/budget.md`` measures 0.185 s a period
+       on 60 transistors (extracted, tt, fast settings), which projects to
+       0.77 s for the whole filter. The overrun stands in
+       ``signoff/pending`` as erisc:period-cost
    * - DR-12
      - Faults that rerun gain at four corners add a long serial tail.
      - medium
@@ -185,7 +188,12 @@ measured at all.
        missing from the plan.
      - high
      - Kit-rule script with tests, crossings per block, an overrun row.
-     - open: kit-rule, crossings and cost probe work
+     - ``erisc kit-rules`` run by CI on both cells (layout note, section 6),
+       ``tests/test_kitrules.py`` and the no_substrate_tie fault. Crossings
+       of tgate and miller_ota at 20 extra corners in ``doc/crossings.md``,
+       every row met. The overrun row is in ``signoff/pending``
+       (``doc/budget.md``). Crossings of the cells not built yet come with
+       those cells
    * - DR-20
      - The independent capacitance sum passes on plain capacitors, and an
        odd order has no biquad realisation.

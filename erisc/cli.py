@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from erisc import design as design_file
+from erisc import kitrules
 from erisc import netlist
 from erisc import synth
 
@@ -71,6 +72,10 @@ def _layout(args):
     return 0
 
 
+def _kit_rules(args):
+    return kitrules.check(args.gds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="erisc", description="switched-capacitor filter sizing and build")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -93,10 +98,14 @@ def main(argv=None):
     layout.add_argument("--out")
     layout.set_defaults(run=_layout)
 
+    rules = commands.add_parser("kit-rules", help="check LU.b and wide-metal spacing on GDS files")
+    rules.add_argument("gds", nargs="+")
+    rules.set_defaults(run=_kit_rules)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (design_file.DesignError, synth.SynthError) as error:
+    except (design_file.DesignError, synth.SynthError, kitrules.KitRuleError) as error:
         print(f"erisc: {error}", file=sys.stderr)
         return 2
 

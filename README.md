@@ -15,11 +15,16 @@ Two commands are used on a fresh machine, from the checkout.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | renders every netlist and testbench, lays out every cell, then runs `signoff run signoff/ecg_lpf.toml` once |
+| `make`      | renders every netlist and testbench, lays out every cell, measures the kit rules LU.b and wide-line spacing on every layout, then runs `signoff run signoff/ecg_lpf.toml` once |
 | `make test` | runs the test suite |
 
 `make build` stops before sign-off, and `make views-commit` copies the fresh
 render from `build/netlist/` to the committed `cells/` and `benches/`.
+`make kit-rules` measures the kit rules again on the built layouts
+(`doc/layout.md`, section 6), and CI runs it after the build. Two targets run
+outside CI: `make crossings` runs the testbenches of the built cells at the
+corner crossings (`doc/crossings.md`), and `make probe` measures the cost of a
+simulated clock period (`doc/budget.md`).
 `make test-synth` runs the synthesis tests alone. The erisc stages can also be
 called one by one, for example `python3 -m erisc synth design/ecg_lpf.toml`,
 `python3 -m erisc netlist design/ecg_lpf.toml` and
@@ -126,4 +131,4 @@ calculation and the simulated figures.
 | `cells/`, `benches/` | committed copies of the rendered netlists and testbenches |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | tests, own test inputs (`tests/cases/`), inputs from elsewhere (`tests/fixtures/`), planted faults (`tests/faults/`) |
-| `doc/` | synthesis note, sizing notes, layout note and the design review table |
+| `doc/` | synthesis note, sizing notes, layout note, corner crossings, simulation budget and the design review table |

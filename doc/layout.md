@@ -233,7 +233,64 @@ matching. The op-amp figures are given below.
 The tgate of each variant was drawn from its own sizes (up to 60 fingers a
 device) and passed drc and lvs with 2 devices and 6 ports matching.
 
-## 6. Limitations
+## 6. Kit-rule script
+
+Two rules of the kit are measured again by the project's own script, which
+reads every built GDS with klayout.db, flattens it from its single top cell
+and prints one line per cell, rule and layer. It is run in CI after the
+build by
+
+    make kit-rules        (erisc kit-rules build/gds/miller_ota.gds build/gds/tgate.gds)
+
+and exits 0 only when every item passes, 1 when a rule is missed and 2 for
+an input it cannot read (a missing file, bytes that are not a GDS stream, no
+top cell or more than one, or a cell without shapes). Its last line is
+`kit-rules: PASS` or `kit-rules: FAIL (N misses)`.
+
+LU.b is measured on the N+ area outside a well (Activ without pSD, outside
+NWell) against the substrate ties (Activ under pSD, outside NWell, holding a
+Cont). The figure is the largest distance from any point of N+ to the
+nearest tie, found by growing the ties with a 512-sided circle inscribed in
+the true one and bisecting the radius in 5 nm steps, so it never reads low.
+Every point counts, so a long N+ strip with a tie at each end fails in its
+middle. An N+ area with no tie at all fails.
+
+The wide-line rules are listed below. A line is wide where an opening with
+a square of side W leaves it, so a line exactly W wide is not wide. The
+space is taken from each edge of a wide part to the nearest facing metal of
+the same layer, a notch of the same polygon included, and counts only where
+the facing length exceeds the run.
+
+| rule   | layers            | wider than | run above | space at least |
+|--------|-------------------|------------|-----------|----------------|
+| M1.e   | Metal1            | 0.30 um    | 1.0 um    | 0.22 um        |
+| M1.f   | Metal1            | 10.0 um    | 10.0 um   | 0.60 um        |
+| Mn.e   | Metal2 to Metal5  | 0.39 um    | 1.0 um    | 0.24 um        |
+| Mn.f   | Metal2 to Metal5  | 10.0 um    | 10.0 um   | 0.60 um        |
+| TM2.bR | TopMetal2         | 5.0 um     | 50.0 um   | 5.0 um         |
+
+The spacing measurement handles Manhattan edges only. A layer with any
+other edge is failed as not judged. tests/test_kitrules.py draws its cases
+into a temporary folder: each rule 5 nm either side of its space, width and
+run, notches, unequal pairs in both orders, N+ 5 nm either side of 20 um,
+the long strip, an uncontacted pSD area, N+ inside NWell and the unreadable
+inputs. The fault no_substrate_tie removes the pSD of every substrate tie,
+and the script must then fail both cells.
+
+The results on the cells of this commit are given below
+(`make build kit-rules`).
+
+| cell       | LU.b worst distance     | wide parts                              | least space beside a wide part |
+|------------|-------------------------|-----------------------------------------|--------------------------------|
+| miller_ota | 8.260 um (10 N+, 1 tie) | 2 on Metal2, 2 on Metal3, 2 on Metal5 (Mn.e), 1 on Metal5 (Mn.f) | no run above the limit within four times the space |
+| tgate      | 1.080 um (1 N+, 1 tie)  | none                                    | nothing to judge               |
+
+The wide parts on Metal2 and Metal3 are 0.4 um via landings, and the
+nearest metal beside the capacitor's Metal5 plate is a 0.8 um pad 0.9 um
+away, whose run is below the limit. The present cells hold no wide Metal1,
+so M1.e and M1.f have nothing to judge on them yet.
+
+## 7. Limitations
 
 - The capacitor column stands right of the spines, so the op-amp is 2.4
   times as wide as it is tall. A lower row limit gives a squarer outline
