@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
-# records.py  readers of testbench setup files and wrdata tables
+# records.py  testbench setup files, wrdata tables, printed figures
 # ---------------------------------------------------------------------------
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -75,3 +76,16 @@ def read_table(path, columns, rows_min=2, rows=None, error=ValueError):
     if len(found) < rows_min:
         raise error(f"{path.name}: {len(found)} rows, at least {rows_min} needed")
     return np.array(found)
+
+
+def print_figures(items, error, prefix):
+    """Print each figure as 'name = value' and each refusal on stderr; 1 if any was refused."""
+    failed = False
+    for item in items:
+        if isinstance(item, error):
+            print(f"{prefix}: {item}", file=sys.stderr)
+            failed = True
+        else:
+            name, value = item
+            print(f"{name} = {value:.6g}")
+    return 1 if failed else 0

@@ -305,7 +305,8 @@ def tone(amplitudes, cycles=2, per_cycle=4, first=None):
     return columns
 
 
-# 20 log10(1.001) = 0.0086815 dB and 20 log10(1.002) = 0.0173544 dB, by hand.
+# Expected from the closed form 20 log10 of the amplitude ratio:
+# 20 log10(1.001) = 0.0086815 dB and 20 log10(1.002) = 0.0173544 dB.
 @pytest.mark.parametrize("amplitudes, expected", [
     ((0.1001, 0.1),    0.0086815),
     ((0.1,    0.1001), 0.0086815),

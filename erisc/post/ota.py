@@ -249,15 +249,7 @@ def main(argv=None):
     if not folder:
         print("ota: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    failed = False
-    for item in figures(folder):
-        if isinstance(item, PostError):
-            print(f"ota: {item}", file=sys.stderr)
-            failed = True
-        else:
-            name, value = item
-            print(f"{name} = {value:.6g}")
-    return 1 if failed else 0
+    return records.print_figures(figures(folder), PostError, "ota")
 
 
 if __name__ == "__main__":

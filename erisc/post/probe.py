@@ -198,15 +198,7 @@ def main(argv=None):
     parser.add_argument("folder", help="run folder")
     parser.add_argument("--tight", help="run folder of the tight reference")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    failed = False
-    for item in figures(args.folder, args.tight):
-        if isinstance(item, PostError):
-            print(f"probe: {item}", file=sys.stderr)
-            failed = True
-        else:
-            name, value = item
-            print(f"{name} = {value:.6g}")
-    return 1 if failed else 0
+    return records.print_figures(figures(args.folder, args.tight), PostError, "probe")
 
 
 if __name__ == "__main__":
