@@ -19,6 +19,8 @@ class KitRuleError(Exception):
 # rules
 # ---------------------------------------------------------------------------
 
+# The layer numbers are written out here and not taken from the layout
+# generator's table, so a wrong number there is not shared by the check.
 ACTIV = (1, 0)
 PSD   = (14, 0)
 NWELL = (31, 0)
