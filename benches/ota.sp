@@ -48,6 +48,7 @@ echo "vcm 0.6" >> ota_setup.txt
 echo "step_v 0.15" >> ota_setup.txt
 echo "half_period_s 6.25e-05" >> ota_setup.txt
 echo "tran_stop_s 0.000375" >> ota_setup.txt
+echo "tran_max_step_s 3.125e-08" >> ota_setup.txt
 echo "steps 2" >> ota_setup.txt
 echo "ac_stop_hz 100000000" >> ota_setup.txt
 echo "ac_points 181" >> ota_setup.txt

@@ -2,6 +2,7 @@
 # design.py  design file reader and validation
 # ---------------------------------------------------------------------------
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -54,7 +55,13 @@ def _table(value, where, required, optional=()):
 
 
 def _positive(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+    # TOML reads nan and inf as floats, and a NaN passes every comparison test
+    # as false, so finiteness is checked on its own.
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: expected a positive number, got {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(f"{where}: expected a finite number, got {value!r}")
+    if value <= 0:
         raise DesignError(f"{where}: expected a positive number, got {value!r}")
     return float(value)
 
@@ -95,7 +102,7 @@ def load(path):
     filt = _table(data["filter"], "filter", FILTER_KEYS)
     if filt["kit"] not in KNOWN_KITS:
         raise DesignError(f"filter.kit: unknown kit '{filt['kit']}' (known: {', '.join(KNOWN_KITS)})")
-    for key in ("vdd", "vcm", "fclk_hz"):
+    for key in ("vdd", "vcm", "f3db_hz", "fclk_hz"):
         _positive(filt[key], f"filter.{key}")
     if not filt["vcm"] < filt["vdd"]:
         raise DesignError(f"filter.vcm: {filt['vcm']} V is not below vdd ({filt['vdd']} V)")

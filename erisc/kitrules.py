@@ -40,6 +40,8 @@ METAL = {
 }
 LOWER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 
+JUDGED = {"Activ": ACTIV, "pSD": PSD, "NWell": NWELL, "Cont": CONT, **METAL}
+
 # Facing metal is looked for out to this many times the rule space.
 SEARCH_FACTOR = 4
 
@@ -77,10 +79,13 @@ class LatchupItem:
     passed: bool = True
     rule:   str = "LU.b"
     layer:  str = "Activ"
+    unread: list = field(default_factory=list)
 
     def columns(self):
         count = f"{self.nplus} N+, {_count(self.ties, 'tie')}"
-        if self.nplus == 0:
+        if self.unread:
+            figure = _unread_figure(self.unread)
+        elif self.nplus == 0:
             figure = "no N+ to judge"
         elif self.ties == 0:
             figure = "no tie"
@@ -101,9 +106,12 @@ class SpacingItem:
     violations: int = 0
     off_axis:   int = 0
     passed:     bool = True
+    unread:     list = field(default_factory=list)
 
     def columns(self):
-        if self.off_axis:
+        if self.unread:
+            figure = _unread_figure(self.unread)
+        elif self.off_axis:
             figure = f"{self.off_axis} off-axis edges, not judged"
         elif self.least is None:
             figure = f"no run over {self.run:g} um within {self.search:.2f} um"
@@ -141,6 +149,12 @@ def _at(where):
     return "" if where is None else f"at ({where[0]:.3f}, {where[1]:.3f})"
 
 
+def _unread_figure(unread):
+    found = ", ".join(f"{name} only on {', '.join(f'{layer}/{datatype}' for layer, datatype in pairs)}"
+                      for name, pairs in unread)
+    return f"{found}, not judged"
+
+
 # ---------------------------------------------------------------------------
 # reading
 # ---------------------------------------------------------------------------
@@ -172,6 +186,11 @@ def read(path):
 
     if all(top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes()):
         raise KitRuleError(f"{path}: cell {top.name} holds no shapes")
+    drawn = _drawn(layout, top)
+    if not set(drawn) & set(JUDGED.values()):
+        found = ", ".join(f"{layer}/{datatype}" for layer, datatype in drawn)
+        detail = f"shapes only on {found}" if found else "texts only"
+        raise KitRuleError(f"{path}: cell {top.name} holds nothing on a judged layer ({detail})")
     return layout, top
 
 
@@ -180,6 +199,30 @@ def _region(layout, top, layer):
     if index is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def _drawn(layout, top):
+    """(layer, datatype) of every layer that holds a polygon, box or path, texts left out."""
+    pairs = []
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths
+        if not shapes.at_end():
+            info = layout.get_info(index)
+            pairs.append((info.layer, info.datatype))
+    return sorted(pairs)
+
+
+def _unread(layout, top, names):
+    """(name, [(layer, datatype), ...]) of each judged layer drawn only on datatypes the check does not read."""
+    drawn = _drawn(layout, top)
+    found = []
+    for name in names:
+        layer = JUDGED[name]
+        others = [pair for pair in drawn if pair[0] == layer[0] and pair != layer]
+        if others and layer not in drawn:
+            found.append((name, others))
+    return found
 
 
 def _centre(box, unit):
@@ -221,6 +264,12 @@ def check_latchup(layout, top):
     nplus = (activ - psd - nwell).merged()
     ties = ((activ & psd) - nwell).merged().overlapping(cont)
     item = LatchupItem(nplus=nplus.count(), ties=ties.count())
+
+    # A layer drawn only on another datatype would read as empty and pass.
+    item.unread = _unread(layout, top, ("Activ", "pSD", "NWell", "Cont"))
+    if item.unread:
+        item.passed = False
+        return item
     if nplus.is_empty():
         return item
     if ties.is_empty():
@@ -316,6 +365,10 @@ def check_spacing(layout, top, rule, layer):
     run = round(rule.run / unit)
     search = SEARCH_FACTOR * space
     item = SpacingItem(rule=rule.name, layer=layer, wide=0, run=rule.run, search=search * unit)
+    item.unread = _unread(layout, top, (layer,))
+    if item.unread:
+        item.passed = False
+        return item
 
     # The whole check assumes Manhattan geometry, for the opening by a square
     # and for the facing edges alike, so a layer with any other edge is failed

@@ -34,7 +34,8 @@ SAVE = ".save v(V1) v(V2)"
 
 # Steps are counted per clock period. Without a maximum step ngspice takes
 # the smaller of the step and a fiftieth of the run, which is the step itself
-# in any run longer than two periods. KLU is compiled into ngspice-45 but is
+# in any run longer than two periods, and the step is the bound written for
+# the gap check in either case. KLU is compiled into ngspice-45 but is
 # used only when asked for, so save runs on Sparse 1.3.
 FINEST = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
 TIGHT  = ".options reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-17"
@@ -113,6 +114,7 @@ def deck(netlists, variant, periods, models):
         "let tstop = periods * period",
         f"let tstep = period / {step}",
         *([f"let tmax = period / {max_step}"] if max_step is not None else []),
+        f"echo \"max_step_s $&{'tstep' if max_step is None else 'tmax'}\" >> {post.SETUP}",
         tran,
         f"wrdata {post.RECORD} v(V1) v(V2)",
         "rusage all",

@@ -78,6 +78,30 @@ def read_table(path, columns, rows_min=2, rows=None, error=ValueError):
     return np.array(found)
 
 
+# wrdata prints nine digits, which at 1e5 steps of a run moves a gap by up
+# to 2e-4 of a step.
+SPACING_SLACK = 1e-3
+
+
+def check_spacing(time, max_step, name, error=ValueError):
+    """Refuses a record with two neighbouring rows further apart than the testbench's largest step.
+
+    Rows cut from the middle of a record leave its first and last times as
+    they were, so only the gaps show them.
+    """
+    if not max_step > 0:
+        raise error(f"{name}: largest step {max_step!r} s is not positive")
+    if len(time) < 2:
+        raise error(f"{name}: {len(time)} rows, at least 2 needed")
+    gaps = np.diff(time)
+    widest = int(np.argmax(gaps))
+    if gaps[widest] > max_step * (1 + SPACING_SLACK):
+        raise error(
+            f"{name}: rows {gaps[widest]:.6g} s apart after {time[widest]:.9g} s, and the testbench "
+            f"steps at most {max_step:.6g} s, so rows are missing"
+        )
+
+
 def print_figures(items, error, prefix):
     """Print each figure as 'name = value' and each refusal on stderr; 1 if any was refused."""
     failed = False

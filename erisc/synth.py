@@ -180,6 +180,8 @@ def _check_spec(order, f3db_hz, fclk_hz):
     for value in (f3db_hz, fclk_hz):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SynthError("edge and clock must be numbers")
+        if not math.isfinite(value):
+            raise SynthError(f"edge and clock must be finite, got {value!r}")
     if not (f3db_hz > 0 and fclk_hz > 0):
         raise SynthError("edge and clock must be positive")
     if f3db_hz >= fclk_hz / 2:
@@ -339,7 +341,11 @@ def settings(design):
             raise SynthError(f"synth: missing key '{key}'")
         value = table[key]
         if kind is float:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SynthError(f"synth.{key}: expected a positive number, got {value!r}")
+            if not math.isfinite(value):
+                raise SynthError(f"synth.{key}: expected a finite number, got {value!r}")
+            if not value > 0:
                 raise SynthError(f"synth.{key}: expected a positive number, got {value!r}")
             value = float(value)
         elif not isinstance(value, str):

@@ -29,7 +29,8 @@ COHERENCE_BINS = 1e-6
 END_TOLERANCE = 1e-6
 RUN_TIMEOUT_S = 900
 ERROR_LINE = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix", re.I)
-SETUP_KEYS = ("fclk_hz", "tones_hz", "amplitude_v", "settle_periods", "record_periods", "sample_phase")
+SETUP_KEYS = ("fclk_hz", "tones_hz", "amplitude_v", "settle_periods", "record_periods", "sample_phase",
+              "max_step_s")
 
 
 class VerifyError(Exception):
@@ -173,6 +174,8 @@ def read_setup(path):
         raise VerifyError(f"{path.name}: amplitude_v {setup['amplitude_v']:g} is not positive")
     if not 0 <= setup["sample_phase"] < 1:
         raise VerifyError(f"{path.name}: sample_phase {setup['sample_phase']:g} is outside [0, 1)")
+    if not setup["max_step_s"] > 0:
+        raise VerifyError(f"{path.name}: max_step_s {setup['max_step_s']:g} is not positive")
     try:
         setup["bins"] = check_tones(setup["tones_hz"], setup["fclk_hz"], setup["record_periods"])
     except VerifyError as error:
@@ -194,6 +197,7 @@ def read_record(path):
 
 def samples(time, value, setup, name=RECORD):
     """v(vout) at the end of P1 in each record period."""
+    records.check_spacing(time, setup["max_step_s"], name, VerifyError)
     period = 1.0 / setup["fclk_hz"]
     first, count = setup["settle_periods"], setup["record_periods"]
     end = (first + count) * period

@@ -258,6 +258,83 @@ def test_cell_value_must_be_positive(design_copy, value):
         design_file.load(design_copy)
 
 
+# ---------------------------------------------------------------------------
+# numbers that are not finite, and booleans
+# ---------------------------------------------------------------------------
+
+# TOML reads nan and inf as floats, and each of these rendered a netlist
+# (l=nanu, dc nan, w=infu) or ended in a traceback before it was refused.
+@pytest.mark.parametrize("old, new, message", [
+    ("M1   = { w = 3.0,  l = 4.0,", "M1   = { w = 3.0,  l = nan,",
+     r"cell.miller_ota.devices.M1.l: expected a finite number, got nan$"),
+    ("M1   = { w = 3.0,", "M1   = { w = nan,", r"cell.miller_ota.devices.M1.w: expected a finite number, got nan$"),
+    ("M1   = { w = 3.0,", "M1   = { w = inf,", r"cell.miller_ota.devices.M1.w: expected a finite number, got inf$"),
+    ("ibias_ua = 0.1", "ibias_ua = nan", r"cell.miller_ota.ibias_ua: expected a finite number, got nan$"),
+    ("cc_w     = 20.0", "cc_w     = +inf", r"cell.miller_ota.cc_w: expected a finite number, got inf$"),
+    ("vdd     = 1.2", "vdd     = inf", r"filter.vdd: expected a finite number, got inf$"),
+    ("vcm     = 0.6", "vcm     = -inf", r"filter.vcm: expected a finite number, got -inf$"),
+    ("f3db_hz = 125.0", "f3db_hz = nan", r"filter.f3db_hz: expected a finite number, got nan$"),
+    ("fclk_hz = 8000.0", "fclk_hz = inf", r"filter.fclk_hz: expected a finite number, got inf$"),
+])
+def test_design_number_not_finite(design_copy, old, new, message):
+    _edit(design_copy, old, new)
+    with pytest.raises(design_file.DesignError, match=message):
+        design_file.load(design_copy)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("unit_w_um           = 5.77", "unit_w_um           = inf", r"synth.unit_w_um: expected a finite number, got inf$"),
+    ("smallest_units_step = 0.25", "smallest_units_step = inf",
+     r"synth.smallest_units_step: expected a finite number, got inf$"),
+    ("spread_limit        = 6.0", "spread_limit        = nan", r"synth.spread_limit: expected a finite number, got nan$"),
+    ("tnode_parasitic_ff  = 2.0", "tnode_parasitic_ff  = -inf",
+     r"synth.tnode_parasitic_ff: expected a finite number, got -inf$"),
+])
+def test_synth_number_not_finite(design_copy, old, new, message):
+    _edit(design_copy, old, new)
+    with pytest.raises(synth.SynthError, match=message):
+        synth.settings(design_file.load(design_copy))
+
+
+@pytest.mark.parametrize("edge, clock", [(float("nan"), 8000.0), (125.0, float("inf"))])
+def test_prototype_refuses_a_number_not_finite(edge, clock):
+    with pytest.raises(synth.SynthError, match="edge and clock must be finite"):
+        synth.prototype(6, edge, clock)
+
+
+@pytest.mark.parametrize("edge, clock", [(True, 8000.0), (125.0, "8000")])
+def test_prototype_refuses_what_is_not_a_number(edge, clock):
+    with pytest.raises(synth.SynthError, match="edge and clock must be numbers"):
+        synth.prototype(6, edge, clock)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd     = 1.2", "vdd     = true", r"filter.vdd: expected a positive number, got True$"),
+    ("ibias_ua = 0.1", "ibias_ua = true", r"cell.miller_ota.ibias_ua: expected a positive number, got True$"),
+    ("M1   = { w = 3.0,", "M1   = { w = true,", r"cell.miller_ota.devices.M1.w: expected a positive number, got True$"),
+])
+def test_design_boolean_for_a_number(design_copy, old, new, message):
+    _edit(design_copy, old, new)
+    with pytest.raises(design_file.DesignError, match=message):
+        design_file.load(design_copy)
+
+
+def test_synth_boolean_for_a_number(design_copy):
+    _edit(design_copy, "spread_limit        = 6.0", "spread_limit        = true")
+    with pytest.raises(synth.SynthError, match=r"synth.spread_limit: expected a positive number, got True$"):
+        synth.settings(design_file.load(design_copy))
+
+
+@pytest.mark.parametrize("command", ["synth", "netlist"])
+def test_cli_refuses_a_number_not_finite(design_copy, tmp_path, command):
+    _edit(design_copy, "ibias_ua = 0.1", "ibias_ua = nan")
+    result = subprocess.run([sys.executable, "-m", "erisc", command, str(design_copy),
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr == "erisc: cell.miller_ota.ibias_ua: expected a finite number, got nan\n"
+    assert not (tmp_path / "out").exists()
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("vcm     = 0.6", "vcm     = 1.5", "filter.vcm: 1.5 V is not below vdd (1.2 V)"),
     ("M5   = { w = 0.96, l = 8.0,  ng = 1 }\n", "", "cell.miller_ota.devices: missing key 'M5'"),

@@ -189,6 +189,26 @@ def test_least_space_in_both_orders(tmp_path, order):
     assert item.where[1] == pytest.approx(expected_y, abs=1e-6)
 
 
+def test_off_axis_edge_fails_as_not_judged(tmp_path, capsys):
+    # A 2 um Metal2 plate with one corner cut at 45 degrees, 0.1 um from a
+    # neighbour, which would miss Mn.e if it were judged.
+    plate = db.Polygon([db.Point(0, 0), db.Point(2000, 0), db.Point(2000, 1500),
+                        db.Point(1500, 2000), db.Point(0, 2000)])
+    shapes = [(METAL["Metal2"], plate), (METAL["Metal2"], box(0.0, 2.1, 2.0, 2.3))] + tie(10.0, 0.0, 11.0, 1.0)
+    path = write_gds(tmp_path / "diagonal.gds", shapes)
+
+    item = measure(path).item("Mn.e", "Metal2")
+    assert item.off_axis == 1
+    assert not item.passed
+
+    assert cli.main(["kit-rules", str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    failed = [line for line in lines if line.endswith("FAIL")]
+    assert [line.split()[2:4] for line in failed] == [["Mn.e", "Metal2"], ["Mn.f", "Metal2"]]
+    assert all("1 off-axis edges, not judged" in line for line in failed)
+    assert lines[-1] == "kit-rules: FAIL (2 misses)"
+
+
 # ---------------------------------------------------------------------------
 # LU.b
 # ---------------------------------------------------------------------------
@@ -242,6 +262,17 @@ def test_latchup_nplus_in_nwell_is_not_judged(tmp_path):
     assert item.nplus == 1
     assert item.passed
     assert item.worst == pytest.approx(6.0, abs=0.01)
+
+
+def test_latchup_pplus_in_nwell_is_no_tie(tmp_path):
+    # Contacted P+ inside an n-well lies 5 um from the N+, the only substrate
+    # tie 32 um from its far edge.
+    shapes = (tie(0.0, 0.0, 1.0, 1.0) + nplus(32.0, 0.0, 33.0, 1.0)
+              + tie(38.0, 0.0, 39.0, 1.0) + [(NWELL, box(37.0, -1.0, 40.0, 2.0))])
+    item = measure(write_gds(tmp_path / "lu.gds", shapes)).item("LU.b")
+    assert (item.nplus, item.ties) == (1, 1)
+    assert not item.passed
+    assert item.worst == pytest.approx(32.0, abs=0.01)
 
 
 def test_latchup_nplus_without_tie_fails(tmp_path, capsys):
@@ -323,6 +354,24 @@ def empty_cell(tmp_path):
     return write_gds(tmp_path / "empty.gds", [])
 
 
+def foreign_layer(tmp_path):
+    return write_gds(tmp_path / "foreign_layer.gds", [((99, 0), box(0.0, 0.0, 1.0, 1.0))])
+
+
+def activ_on_mask_datatype(tmp_path):
+    # Activ drawn only on 1/20, which the script does not read
+    return write_gds(tmp_path / "activ_mask.gds", [((1, 20), box(0.0, 0.0, 1.0, 1.0))])
+
+
+def text_only(tmp_path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.create_cell("top").shapes(layout.layer(*METAL["Metal1"])).insert(db.Text("VDD", 0, 0))
+    path = tmp_path / "text.gds"
+    layout.write(str(path))
+    return path
+
+
 UNREADABLE = [
     ("missing",       missing,        r"absent\.gds: no such file"),
     ("garbled",       garbled,        r"garbled\.gds: garbled GDS"),
@@ -330,6 +379,12 @@ UNREADABLE = [
     ("no_top_cell",   no_top_cell,    r"nocell\.gds: no top cell"),
     ("two_top_cells", two_top_cells,  r"twotop\.gds: 2 top cells \(left, right\), expected one"),
     ("empty",         empty_cell,     r"empty\.gds: cell top holds no shapes"),
+    ("foreign_layer", foreign_layer,
+     r"foreign_layer\.gds: cell top holds nothing on a judged layer \(shapes only on 99/0\)"),
+    ("activ_mask",    activ_on_mask_datatype,
+     r"activ_mask\.gds: cell top holds nothing on a judged layer \(shapes only on 1/20\)"),
+    ("text_only",     text_only,
+     r"text\.gds: cell top holds nothing on a judged layer \(texts only\)"),
 ]
 
 
@@ -346,6 +401,53 @@ def test_cli_exits_2_on_unreadable_input(tmp_path, capsys, make, message):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("erisc: ")
+
+
+# ---------------------------------------------------------------------------
+# judged layers drawn on other datatypes
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("moved, name", [(ACTIV, "Activ"), (PSD, "pSD"), (CONT, "Cont"), (NWELL, "NWell")])
+def test_latchup_layer_only_on_another_datatype_fails(tmp_path, capsys, moved, name):
+    # A tie and N+ 5 um apart, with one layer moved to datatype 20, on top of
+    # Metal1 read as usual. Every one of them passes on datatype 0.
+    shapes = tie(0.0, 0.0, 1.0, 1.0) + nplus(5.0, 0.0, 6.0, 1.0) + [(METAL["Metal1"], box(0.0, 3.0, 6.0, 3.2))]
+    if moved == NWELL:
+        shapes.append((NWELL, box(20.0, 0.0, 22.0, 2.0)))
+    assert measure(write_gds(tmp_path / "drawing.gds", shapes)).passed
+
+    shapes = [((layer[0], 20) if layer == moved else layer, shape) for layer, shape in shapes]
+    path = write_gds(tmp_path / "moved.gds", shapes)
+    item = measure(path).item("LU.b")
+    assert item.unread == [(name, [(moved[0], 20)])]
+    assert not item.passed
+
+    assert cli.main(["kit-rules", str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    failed = [line for line in lines if line.endswith("FAIL")]
+    assert len(failed) == 1
+    assert f"{name} only on {moved[0]}/20, not judged" in failed[0]
+
+
+def test_metal_only_on_another_datatype_fails(tmp_path):
+    # A pair that misses Mn.e on 10/0 is not judged at all on 10/2.
+    shapes = [((10, 2), shape) for _, shape in line_pair("Metal2", 0.50, 0.20, 2.0, 0.20)] + tie(0.0, 5.0, 1.0, 6.0)
+    report = measure(write_gds(tmp_path / "pin.gds", shapes))
+    for rule in ("Mn.e", "Mn.f"):
+        item = report.item(rule, "Metal2")
+        assert item.unread == [("Metal2", [(10, 2)])]
+        assert not item.passed
+    assert report.item("LU.b").passed
+    assert report.item("Mn.e", "Metal3").passed
+
+
+def test_other_datatypes_beside_the_drawing_are_left_alone(tmp_path):
+    # pins and texts on top of drawn metal, as the kit's PCells leave them
+    shapes = line_pair("Metal2", 0.50, 0.245, 2.0, 0.20) + tie(0.0, 5.0, 1.0, 6.0)
+    shapes += [((10, 2), box(0.5, 0.1, 1.0, 0.4)), ((1, 20), box(0.0, 5.0, 1.0, 6.0))]
+    report = measure(write_gds(tmp_path / "pins.gds", shapes))
+    assert report.passed
+    assert all(not item.unread for item in report.items)
 
 
 # ---------------------------------------------------------------------------

@@ -63,6 +63,21 @@ def test_ota_bench_takes_synthesis(tmp_path):
     assert 'echo "beta_min 0.42" > ota_setup.txt' in text
 
 
+def test_ota_bench_runs_six_half_periods(tmp_path):
+    # At 8 kHz a half period is 62.5 us: the fall starts at 312.5 us, and the
+    # run and its stated stop time end one half period later, at 375 us.
+    bench = next(path for path in netlist.render_all(DESIGN, tmp_path) if path.name == "ota.sp")
+    lines = bench.read_text().splitlines()
+    assert "tran 6.25e-08 0.000375 0 3.125e-08" in lines
+    assert 'echo "half_period_s 6.25e-05" >> ota_setup.txt' in lines
+    assert 'echo "tran_stop_s 0.000375" >> ota_setup.txt' in lines
+    assert 'echo "tran_max_step_s 3.125e-08" >> ota_setup.txt' in lines
+    drive = [line for line in lines if line.startswith("Vs ")]
+    assert len(drive) == 1
+    times = [float(word) for word in re.search(r"pwl\((.*)\)", drive[0]).group(1).split()[0::2]]
+    assert times == [0, 0.00025, 0.0002500625, 0.0003125, 0.0003125625]
+
+
 def test_worst_opamp_in_both_orders():
     first = {"a": {"load_pf": 1.0, "beta_min": 0.3, "integrating_pf": 0.5},
              "b": {"load_pf": 2.0, "beta_min": 0.6, "integrating_pf": 0.8}}

@@ -205,6 +205,22 @@ def test_settling_takes_the_last_exit_from_the_band():
     assert seconds == pytest.approx(6e-6, abs=2 * (TIME[1] - TIME[0]))
 
 
+def test_settling_crossing_between_two_samples_is_interpolated():
+    # Samples 1 us apart, the error 1.6 band at 6 us and 0.6 band at 7 us, so
+    # the band is crossed 0.6 of the way, at 6.6 us, and not at either sample.
+    band = 1e-3 * STEP
+    time = np.arange(0, 63) * 1e-6
+    error = np.zeros_like(time)
+    error[0] = STEP
+    error[1:6] = 10 * band
+    error[6], error[7] = 1.6 * band, 0.6 * band
+    output = VCM + STEP - error
+    seconds, settled, step = ota.settling_time(time, output, 0.0, time[-1], STEP, 1.0, HALF)
+    assert settled
+    assert step == pytest.approx(STEP, rel=1e-12)
+    assert seconds == pytest.approx(6.6e-6, abs=1e-12)
+
+
 def test_a_drifting_output_never_settles():
     output = np.where(TIME >= HALF, VCM + STEP * (TIME - HALF) / HALF, VCM)
     seconds, settled, _ = ota.settling_time(TIME, output, HALF, 2 * HALF, STEP, 1.0, 50e-6)
@@ -226,6 +242,31 @@ def test_a_step_the_wrong_way_never_settles():
     assert step == pytest.approx(-STEP, rel=1e-3)
     assert not settled
     assert seconds == 50e-6
+
+
+@pytest.mark.parametrize("shortfall, accepted", [(0.5e-6, True), (2e-6, False)])
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_settling_window_either_side_of_the_half_period(direction, shortfall, accepted):
+    # The window after the named step is cut by the given share of a half period.
+    window = HALF * (1 - shortfall)
+    if direction == "rise":
+        starts = [HALF, HALF + window]
+        end = starts[1] + HALF
+    else:
+        starts = [HALF, 2 * HALF]
+        end = starts[1] + window
+    time = np.linspace(0, end, 30001)
+    time = np.union1d(time, starts)
+    output = settling_wave(time, [(starts[0], STEP, tau_for(6e-6)), (starts[1], -STEP, tau_for(6e-6))])
+    drive = drive_for(time, starts)
+    if accepted:
+        steps = ota.settling(time, output, drive, STEP, HALF)
+        assert steps[direction][0] * 1e6 == pytest.approx(6.0, abs=0.02)
+    else:
+        follows = "the next step starts" if direction == "rise" else "the record ends"
+        with pytest.raises(ota.PostError, match=rf"{follows} 62\.4998\d us after the {direction} step at .* s, "
+                                                "less than the half period of 62.5 us"):
+            ota.settling(time, output, drive, STEP, HALF)
 
 
 def test_a_step_source_that_never_moves_is_refused():
@@ -309,6 +350,7 @@ SETUP = {
     "step_v": 0.15,
     "half_period_s": 62.5e-6,
     "tran_stop_s": 187.5e-6,
+    "tran_max_step_s": 6.25e-9,
     "steps": 2,
     "ac_stop_hz": 1e8,
     "ac_points": 181,
@@ -403,6 +445,59 @@ def test_transient_cut_short_is_refused(tmp_path, cut_s):
     assert code != 0
     assert "settle_us" not in values and "settled" not in values
     assert "before the testbench's stop time 0.0001875 s" in message
+
+
+def test_testbench_stopping_early_after_the_fall_is_refused(tmp_path):
+    # The testbench stops 20 us after the falling step and says so, which the
+    # stop-time check alone accepts.
+    folder = write_run(tmp_path / "run")
+    stop = 2 * HALF + 20e-6
+    write_setup(folder, tran_stop_s=stop)
+    kept = TIME <= stop * (1 + 1e-12)
+    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    write_rows(folder / "ota_tran.dat", zip(TIME[kept], output[kept], TIME[kept], drive_for(TIME, STARTS)[kept]))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "settle_us" not in values and "settle_fall_us" not in values
+    assert "the record ends 20 us after the fall step at 0.000125 s, less than the half period of 62.5 us" in message
+
+
+def test_fall_early_after_the_rise_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    starts = [HALF, HALF + 20e-6]
+    output = settling_wave(TIME, [(starts[0], STEP, tau_for(6e-6)), (starts[1], -STEP, tau_for(6e-6))])
+    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME, drive_for(TIME, starts)))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "settle_rise_us" not in values
+    assert "the next step starts 20 us after the rise step at 6.25e-05 s" in message
+
+
+def test_transient_with_middle_rows_cut_is_refused(tmp_path):
+    # 1 us cut out of the falling step keeps the first and last times.
+    folder = write_run(tmp_path / "run")
+    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    kept = (TIME < 2 * HALF + 2e-6) | (TIME > 2 * HALF + 3e-6)
+    write_rows(folder / "ota_tran.dat", zip(TIME[kept], output[kept], TIME[kept], drive_for(TIME, STARTS)[kept]))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "settle_us" not in values
+    assert "ota_tran.dat: rows 1.0125e-06 s apart after 0.00012699375 s" in message
+    assert "steps at most 6.25e-09 s, so rows are missing" in message
+
+
+@pytest.mark.parametrize("slack, accepted", [(0.5e-3, True), (2e-3, False)])
+def test_transient_gap_either_side_of_the_largest_step(tmp_path, slack, accepted):
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, tran_max_step_s=6.25e-9 / (1 + slack))
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["settle_us"] == pytest.approx(6.0, abs=0.02)
+    else:
+        assert code != 0
+        assert "settle_us" not in values
+        assert "so rows are missing" in message
 
 
 @pytest.mark.parametrize("shortfall, accepted", [(5e-7, True), (2e-6, False)])
@@ -562,6 +657,8 @@ def test_frequencies_out_of_order_are_refused(tmp_path):
     ({"ac_points": 180.5}, "ac_points 180.5 is not a whole count"),
     ({"swing_points": 0}, "swing_points 0 is not a whole count"),
     ({"tran_stop_s": -1e-6}, "tran_stop_s -1e-06 is not positive"),
+    ({"tran_max_step_s": None}, "no value for tran_max_step_s"),
+    ({"tran_max_step_s": 0.0}, "tran_max_step_s 0.0 is not positive"),
 ])
 def test_garbled_setup_is_refused(tmp_path, changes, message):
     folder = write_run(tmp_path / "run")
@@ -606,7 +703,7 @@ def test_garbled_file_fails_and_prints_no_figure(tmp_path, name, figure, damage,
 
 @pytest.mark.parametrize("line, message", [
     ("vcm 0.6\nstep_mv 150\n", "ota_setup.txt line 3: unknown name 'step_mv'"),
-    ("vcm 0.6\nsteps 2\n", "ota_setup.txt line 7: steps given twice"),
+    ("vcm 0.6\nsteps 2\n", "ota_setup.txt line 8: steps given twice"),
     ("vcm 0.6 0.7\n", "ota_setup.txt line 2: expected 'name value', got 'vcm 0.6 0.7'"),
 ])
 def test_unknown_or_repeated_setup_line_is_refused(tmp_path, line, message):

@@ -148,6 +148,8 @@ def test_missing_setup_refused(tmp_path):
     ("tone_hz 4000",        "tone_hz 4001",        r"tone_hz 4001 is not the clock over a whole count"),
     ("tone_hz 4000",        "tone_hz 8000",        r"tone_hz 8000 is not the clock over a whole count"),
     ("tone_hz 4000",        "tone_hz 0",           r"tone_hz 0 is not the clock over a whole count"),
+    ("max_step_s 0.0001",   "max_step_s 0",        r"max_step_s 0 is not positive"),
+    ("max_step_s 0.0001",   "max_step_s -1e-4",    r"max_step_s -0\.0001 is not positive"),
 ])
 def test_setup_past_its_limit_refused(tmp_path, old, new, message):
     folder = run_folder(tmp_path)
@@ -161,7 +163,7 @@ def test_setup_at_its_limits_accepted(tmp_path):
     edit(folder / "probe_setup.txt", "periods 4", "periods 1")
     edit(folder / "probe_setup.txt", "sample_s 0.0001", "sample_s 0.000125")
     assert post.read_setup(folder) == {"periods": 1, "period_s": 0.000125, "sample_s": 0.000125,
-                                       "tone_hz": 4000, "per_cycle": 2}
+                                       "tone_hz": 4000, "max_step_s": 0.0001, "per_cycle": 2}
 
 
 # ---------------------------------------------------------------------------
@@ -195,6 +197,29 @@ def test_record_end_either_side_of_the_time_slack(tmp_path, shortfall, accepted)
         assert len(post.read_samples(folder, setup)) == 4
     else:
         with pytest.raises(post.PostError, match=r"holds 3 of the 4 samples"):
+            post.read_samples(folder, setup)
+
+
+def test_record_missing_middle_rows_refused(tmp_path):
+    # Three of the nine rows cut from the middle keep the first and last
+    # times, and every sample instant still lies inside the record.
+    folder = run_folder(tmp_path)
+    rows = (folder / "probe_out.dat").read_text().splitlines()
+    (folder / "probe_out.dat").write_text("\n".join(rows[:3] + rows[6:]) + "\n")
+    assert refusal(folder) == ("probe_out.dat: rows 0.00025 s apart after 0.000125 s, and the testbench "
+                               "steps at most 0.0001 s, so rows are missing")
+
+
+@pytest.mark.parametrize("max_step, accepted", [(0.99951e-4, True), (0.9979e-4, False)])
+def test_record_gap_either_side_of_the_largest_step(tmp_path, max_step, accepted):
+    # The widest gap of the record is 100 us, and the slack 1e-3 of the step.
+    folder = run_folder(tmp_path)
+    edit(folder / "probe_setup.txt", "max_step_s 0.0001", f"max_step_s {max_step}")
+    setup = post.read_setup(folder)
+    if accepted:
+        assert len(post.read_samples(folder, setup)) == 4
+    else:
+        with pytest.raises(post.PostError, match="so rows are missing"):
             post.read_samples(folder, setup)
 
 
@@ -393,6 +418,7 @@ def test_deck_of_the_tight_variant(tmp_path, monkeypatch):
         "set num_threads=1",
         "let tstep = period / 400",
         "let tmax = period / 400",
+        'echo "max_step_s $&tmax" >> probe_setup.txt',
         "tran $&tstep $&tstop 0 $&tmax",
         "wrdata probe_out.dat v(V1) v(V2)",
         "rusage all",
@@ -409,6 +435,7 @@ def test_deck_of_the_plain_variant(tmp_path, monkeypatch):
     lines = (out / "probe.sp").read_text().splitlines()
     assert "tran $&tstep $&tstop" in lines
     assert "let tstep = period / 100" in lines
+    assert 'echo "max_step_s $&tstep" >> probe_setup.txt' in lines
     assert not [line for line in lines if line.startswith((".save", ".options", "let tmax"))]
 
 
@@ -479,3 +506,7 @@ def test_three_periods_of_the_schematic_loop(tmp_path):
     assert plain_figures["points_per_period"] >= 100
     assert plain_figures["seconds_per_period"] > 0
     assert plain_figures["dev_mv"] < 1.0
+
+    # the largest steps that the gap check holds each record to
+    for folder, steps in ((tight, 400), (plain, 100)):
+        assert post.read_setup(folder)["max_step_s"] == pytest.approx(1 / 8000 / steps, rel=1e-9)

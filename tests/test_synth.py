@@ -206,7 +206,7 @@ def test_section_figures_within_tolerance(built):
     ("spread_limit        = 6.0", "", "synth: missing key 'spread_limit'"),
     ("spread_limit        = 6.0", "spread_limit        = -6.0", "synth.spread_limit: expected a positive number"),
     ('numerator           = "auto"', 'numerator           = "ladder"', "'ladder' is not auto"),
-    ("f3db_hz = 125.0", "f3db_hz = true", "edge and clock must be numbers"),
+    ("f3db_hz = 125.0", "f3db_hz = true", r"filter.f3db_hz: expected a positive number, got True"),
     ("smallest_units_max  = 8.0", "smallest_units_max  = 1.0", "section 1: .* misses its limit"),
 ])
 def test_bad_input_exits(design_copy, tmp_path, old, new, message):

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 import time
 
 import numpy as np
@@ -10,7 +11,7 @@ import pytest
 
 from conftest import DESIGN
 from erisc import design as design_file
-from erisc import synth, verify
+from erisc import records, synth, verify
 
 TONES = [20, 100, 125, 150, 300]
 FCLK = 8000.0
@@ -20,6 +21,9 @@ RECORD = 1600
 AMPLITUDE = 0.1
 SAMPLE_PHASE = 0.489
 LIMIT_DB = 0.2
+
+# widest gap of the synthetic record, from 0 to 0.45 of a period
+RECORD_STEP = 0.45 * PERIOD
 
 
 # ---------------------------------------------------------------------------
@@ -72,6 +76,9 @@ def test_deck_holds_the_run(tmp_path, netlist):
 
     # P1 starts to fall at 0.01 + 0.001 + 0.478 of the period, where the output still holds
     assert 'echo "sample_phase 0.489" >> fl_filter_tran_setup.txt' in text
+
+    # the largest step of the tran line, 125 us over 20
+    assert 'echo "max_step_s 6.25e-06" >> fl_filter_tran_setup.txt' in text
 
 
 def test_deck_refuses_a_missing_netlist(tmp_path):
@@ -144,6 +151,17 @@ def test_run_refuses_a_missing_record(tmp_path):
         verify.run(deck)
 
 
+@pytest.mark.parametrize("stale", ["fl_filter_tran.dat", "fl_filter_tran_setup.txt"])
+def test_run_never_reads_an_earlier_record(tmp_path, stale):
+    # The deck writes its setup file and no record, and exits cleanly.
+    deck = write_deck(tmp_path / "run", "" if stale.endswith(".dat") else "wrdata fl_filter_tran.dat v(vout)\n")
+    if stale.endswith(".txt"):
+        deck.write_text(deck.read_text().replace('echo "fclk_hz 8000" > fl_filter_tran_setup.txt\n', ""))
+    (tmp_path / "run" / stale).write_text("left by an earlier run\n")
+    with pytest.raises(verify.VerifyError, match=f"ngspice wrote no {re.escape(stale)}"):
+        verify.run(deck)
+
+
 def test_run_refuses_a_non_zero_exit(tmp_path):
     deck = write_deck(tmp_path / "run", "wrdata fl_filter_tran.dat v(vout)\n", ".include /nonexistent/nokit.spice\n")
     with pytest.raises(verify.VerifyError, match="ngspice exited with 1"):
@@ -160,7 +178,7 @@ def test_run_refuses_a_missing_deck(tmp_path):
 # ---------------------------------------------------------------------------
 
 def write_setup(folder, tones="20 100 125 150 300", fclk="8000", amplitude=AMPLITUDE, record=RECORD,
-                phase=SAMPLE_PHASE, extra=""):
+                phase=SAMPLE_PHASE, max_step=RECORD_STEP, extra=""):
     folder.mkdir(exist_ok=True)
     (folder / "fl_filter_tran_setup.txt").write_text(
         f"fclk_hz {fclk}\n"
@@ -168,7 +186,8 @@ def write_setup(folder, tones="20 100 125 150 300", fclk="8000", amplitude=AMPLI
         f"amplitude_v {amplitude}\n"
         f"settle_periods {SETTLE}\n"
         f"record_periods {record}\n"
-        f"sample_phase {phase}\n" + extra
+        f"sample_phase {phase}\n"
+        f"max_step_s {max_step!r}\n" + extra
     )
 
 
@@ -243,6 +262,51 @@ def test_record_starting_after_its_first_sample_is_refused(tmp_path):
         verify.gains(tmp_path)
 
 
+def test_record_with_middle_rows_cut_is_refused(tmp_path):
+    # Ten periods cut from the middle keep the first and last times, and
+    # without the gap check every gain read within 0.03 dB of 0 dB, so
+    # nothing else shows the cut.
+    write_setup(tmp_path)
+    path = write_record(tmp_path, {tone: 0.1 for tone in TONES})
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:4001] + lines[4051:]))
+    with pytest.raises(verify.VerifyError,
+                       match=r"rows 0.00130625 s apart after 0.18 s, and the testbench steps at most "
+                             r"5.625e-05 s, so rows are missing"):
+        verify.gains(tmp_path)
+
+
+@pytest.mark.parametrize("slack, accepted", [(0.5e-3, True), (2e-3, False)])
+def test_record_gap_either_side_of_the_largest_step(tmp_path, slack, accepted):
+    write_setup(tmp_path, max_step=RECORD_STEP / (1 + slack))
+    write_record(tmp_path, KNOWN)
+    if accepted:
+        assert verify.gains(tmp_path)[100] == pytest.approx(0.0, abs=1e-6)
+    else:
+        with pytest.raises(verify.VerifyError, match="so rows are missing"):
+            verify.gains(tmp_path)
+
+
+@pytest.mark.parametrize("time, message", [
+    ([0.0, 2.5, 3.0], r"rows 2.5 s apart after 0 s"),
+    ([0.0, 0.5, 3.0], r"rows 2.5 s apart after 0.5 s"),
+])
+def test_gap_check_names_the_widest_gap_in_either_order(time, message):
+    with pytest.raises(verify.VerifyError, match=message + r", and the testbench steps at most 2 s"):
+        records.check_spacing(np.array(time), 2.0, "record", verify.VerifyError)
+    records.check_spacing(np.array(time), 2.5, "record", verify.VerifyError)
+
+
+@pytest.mark.parametrize("time, max_step, message", [
+    ([0.0, 1.0], 0.0, r"record: largest step 0.0 s is not positive"),
+    ([0.0, 1.0], float("nan"), r"record: largest step nan s is not positive"),
+    ([0.0], 1.0, r"record: 1 rows, at least 2 needed"),
+])
+def test_gap_check_refuses_what_it_cannot_judge(time, max_step, message):
+    with pytest.raises(verify.VerifyError, match=message):
+        records.check_spacing(np.array(time), max_step, "record", verify.VerifyError)
+
+
 @pytest.mark.parametrize("line, message", [
     (" 8.0e-02  1.2.3 \n", r"line 41: '1\.2\.3' is not a number"),
     (" 8.0e-02 \n", "line 41: 1 columns, expected 2"),
@@ -281,8 +345,8 @@ def test_missing_setup_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"extra": "sample_phase 0.4\n"}, "line 7: sample_phase given twice"),
-    ({"extra": "gain 3\n"}, "line 7: unknown name 'gain'"),
+    ({"extra": "sample_phase 0.4\n"}, "line 8: sample_phase given twice"),
+    ({"extra": "gain 3\n"}, "line 8: unknown name 'gain'"),
     ({"fclk": "8k"}, r"line 1: '8k' is not a number"),
     ({"record": "1600.5"}, "record_periods 1600.5 is not a whole number"),
     ({"record": "1"}, "record_periods 1 is not a whole number of at least 2"),
@@ -291,6 +355,7 @@ def test_missing_setup_is_refused(tmp_path):
     ({"tones": "20 100 20"}, "tone 20 Hz is given twice"),
     ({"amplitude": "0"}, "amplitude_v 0 is not positive"),
     ({"phase": "1"}, r"sample_phase 1 is outside \[0, 1\)"),
+    ({"max_step": 0.0}, "max_step_s 0 is not positive"),
 ])
 def test_garbled_setup_is_refused(tmp_path, change, message):
     write_setup(tmp_path, **change)
@@ -365,6 +430,16 @@ def test_worst_tone_is_picked_in_either_order():
     predicted = {20: 1.0, 100: -0.2, 300: -45.0}
     assert verify.compare({20: 1.05, 100: -0.35, 300: -44.9}, predicted, LIMIT_DB) == (100, pytest.approx(-0.15))
     assert verify.compare({20: 0.85, 100: -0.15, 300: -44.9}, predicted, LIMIT_DB) == (20, pytest.approx(-0.15))
+
+
+@pytest.mark.parametrize("measured, predicted", [
+    ([20, 100, 125, 150], [20, 100, 125, 150, 300]),
+    ([20, 100, 125, 150, 300], [20, 100, 125, 150]),
+])
+def test_comparison_refuses_a_dropped_tone(measured, predicted):
+    # A tone missing on either side, 300 Hz here, is never compared away.
+    with pytest.raises(verify.VerifyError, match=r"measured tones .* differ from predicted"):
+        verify.compare({tone: 0.0 for tone in measured}, {tone: 0.0 for tone in predicted}, LIMIT_DB)
 
 
 def test_comparison_refuses_other_tones():

@@ -14,6 +14,7 @@ from erisc import records
 SETTLE_BAND = 1e-3
 SETTLE_TAIL = 0.05
 STEP_MIN_FRACTION = 0.5
+WINDOW_TOLERANCE = 1e-6
 SWING_FLOOR_DB = 60.0
 
 
@@ -25,7 +26,7 @@ class PostError(Exception):
 # reading
 # ---------------------------------------------------------------------------
 
-SETUP_KEYS = ("beta_min", "vcm", "step_v", "half_period_s", "tran_stop_s",
+SETUP_KEYS = ("beta_min", "vcm", "step_v", "half_period_s", "tran_stop_s", "tran_max_step_s",
               "steps", "ac_stop_hz", "ac_points", "swing_points")
 STEPS = 2
 
@@ -35,7 +36,7 @@ def read_setup(path):
     name = Path(path).name
     if not 0 < setup["beta_min"] <= 1:
         raise PostError(f"{name}: beta_min {setup['beta_min']} is outside (0, 1]")
-    for key in ("step_v", "half_period_s", "tran_stop_s", "ac_stop_hz"):
+    for key in ("step_v", "half_period_s", "tran_stop_s", "tran_max_step_s", "ac_stop_hz"):
         if setup[key] <= 0:
             raise PostError(f"{name}: {key} {setup[key]} is not positive")
     for key in ("steps", "ac_points", "swing_points"):
@@ -144,6 +145,17 @@ def settling(time, output, drive, step_expected, half_period):
     directions = ["rise" if drive[end] < drive[start] else "fall" for start, end in zip(starts, ends)]
     if sorted(directions) != ["fall", "rise"]:
         raise PostError(f"the output steps are {', '.join(directions)}, not one rise and one fall")
+
+    # A window cut short hides a late exit from the band, so each step must
+    # be followed by a whole half period, as it is in the filter.
+    for start, end, direction in zip(starts, ends, directions):
+        window = time[end] - time[start]
+        if window < half_period * (1 - WINDOW_TOLERANCE):
+            follows = "the record ends" if end == len(time) - 1 else "the next step starts"
+            raise PostError(
+                f"{follows} {window * 1e6:.7g} us after the {direction} step at {time[start]:.9g} s, "
+                f"less than the half period of {half_period * 1e6:.4g} us"
+            )
     result = {}
     for start, end, direction in zip(starts, ends, directions):
         sense = 1.0 if direction == "rise" else -1.0
@@ -218,6 +230,7 @@ def figures(folder):
         if not np.array_equal(table[:, 0], table[:, 2]):
             raise PostError("ota_tran.dat: the two time columns differ")
         time, output, drive = table[:, 0], table[:, 1], table[:, 3]
+        records.check_spacing(time, setup["tran_max_step_s"], "ota_tran.dat", PostError)
         if time[-1] < setup["tran_stop_s"] * (1 - 1e-6):
             raise PostError(f"ota_tran.dat ends at {time[-1]:g} s, before the testbench's stop time {setup['tran_stop_s']:g} s")
         steps = settling(time, output, drive, setup["step_v"], setup["half_period_s"])

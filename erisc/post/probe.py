@@ -16,7 +16,7 @@ SETUP = "probe_setup.txt"
 RECORD = "probe_out.dat"
 LOG = "probe.log"
 
-SETUP_KEYS = ("periods", "period_s", "sample_s", "tone_hz")
+SETUP_KEYS = ("periods", "period_s", "sample_s", "tone_hz", "max_step_s")
 ANALYSIS = "Transient analysis time"
 POINTS = "Transient timepoints"
 ITERATIONS = "Transient iterations"
@@ -45,6 +45,8 @@ def read_setup(folder):
         raise PostError(f"{SETUP}: period_s {setup['period_s']:g} is not positive")
     if not 0 < setup["sample_s"] <= setup["period_s"]:
         raise PostError(f"{SETUP}: sample_s {setup['sample_s']:g} is not within the period")
+    if not setup["max_step_s"] > 0:
+        raise PostError(f"{SETUP}: max_step_s {setup['max_step_s']:g} is not positive")
     per_cycle = 1 / (setup["tone_hz"] * setup["period_s"]) if setup["tone_hz"] > 0 else 0
     if round(per_cycle) < 2 or not math.isclose(per_cycle, round(per_cycle), rel_tol=1e-6):
         raise PostError(f"{SETUP}: tone_hz {setup['tone_hz']:g} is not the clock over a whole count of at least 2")
@@ -93,6 +95,7 @@ def read_samples(folder, setup):
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         raise PostError(f"{RECORD}: times are not rising")
+    records.check_spacing(time, setup["max_step_s"], RECORD, PostError)
     period = setup["period_s"]
     instants = np.arange(setup["periods"]) * period + setup["sample_s"]
     if time[0] > instants[0]:

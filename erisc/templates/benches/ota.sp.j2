@@ -69,6 +69,7 @@ echo "vcm {{ vcm }}" >> ota_setup.txt
 echo "step_v {{ step }}" >> ota_setup.txt
 echo "half_period_s {{ n(half) }}" >> ota_setup.txt
 echo "tran_stop_s {{ n(t_stop) }}" >> ota_setup.txt
+echo "tran_max_step_s {{ n(edge / 2) }}" >> ota_setup.txt
 echo "steps 2" >> ota_setup.txt
 echo "ac_stop_hz {{ n(ac_stop) }}" >> ota_setup.txt
 echo "ac_points {{ ac_per_decade * ac_decades + 1 }}" >> ota_setup.txt

@@ -41,6 +41,7 @@ echo "amplitude_v {{ n(amplitude) }}" >> {{ setup_file }}
 echo "settle_periods {{ settle_periods }}" >> {{ setup_file }}
 echo "record_periods {{ record_periods }}" >> {{ setup_file }}
 echo "sample_phase {{ n(sample_phase) }}" >> {{ setup_file }}
+echo "max_step_s {{ n(period / steps_per_phase / 2) }}" >> {{ setup_file }}
 
 * settle, then record
 tran {{ n(period / steps_per_phase / 2) }} {{ n((settle_periods + record_periods) * period) }} {{ n(settle_periods * period) }} {{ n(period / steps_per_phase / 2) }} uic

@@ -52,7 +52,7 @@ tone cycles. The operating point holds both summing nodes and both outputs
 at VCM, and the transient releases them.
 
 The deck writes V1 and V2 as whole waveforms and its setup (period count,
-period, sample instant, tone) to probe_setup.txt. The post script
+period, sample instant, tone, largest step) to probe_setup.txt. The post script
 erisc/post/probe.py reads both outputs at the instant P2 starts to fall in
 each period, which is a breakpoint and so a simulated point. Its figures
 are listed below.
@@ -69,7 +69,8 @@ are listed below.
 gain_dev_db is the figure that the budget's accuracy rule (gain within
 0.01 dB of a tight run) names. dev_db is stricter, because it also counts
 the start-up cycle, phase and offset. A record shorter than the deck's
-period count, or one that holds no whole tone cycle, is refused.
+period count, one with two neighbouring rows further apart than the largest
+step, or one that holds no whole tone cycle, is refused.
 
 ## 3. Variants
 

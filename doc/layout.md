@@ -244,8 +244,16 @@ build by
 
 and exits 0 only when every item passes, 1 when a rule is missed and 2 for
 an input it cannot read (a missing file, bytes that are not a GDS stream, no
-top cell or more than one, or a cell without shapes). Its last line is
+top cell or more than one, a cell without shapes, or a cell whose polygons,
+boxes and paths all lie off the judged layers). Its last line is
 `kit-rules: PASS` or `kit-rules: FAIL (N misses)`.
+
+The judged layers are Activ, pSD, NWell, Cont and Metal1 to TopMetal2, each
+read on datatype 0 only. A judged layer that is drawn on other datatypes but
+not on datatype 0 would read as empty, so the items that read it fail as not
+judged and name the datatypes found (for example `Activ only on 1/20`).
+Texts, and other datatypes beside a drawn datatype 0, such as the pins of
+the kit's PCells, are left alone.
 
 LU.b is measured on the N+ area outside a well (Activ without pSD, outside
 NWell) against the substrate ties (Activ under pSD, outside NWell, holding a
@@ -273,8 +281,10 @@ The spacing measurement handles Manhattan edges only. A layer with any
 other edge is failed as not judged. tests/test_kitrules.py draws its cases
 into a temporary folder: each rule 5 nm either side of its space, width and
 run, notches, unequal pairs in both orders, N+ 5 nm either side of 20 um,
-the long strip, an uncontacted pSD area, N+ inside NWell and the unreadable
-inputs. The fault no_substrate_tie removes the pSD of every substrate tie,
+the long strip, an uncontacted pSD area, N+ inside NWell, contacted P+
+inside NWell (no tie), a 45-degree edge beside a 0.1 um gap, each judged
+layer moved to another datatype, and the unreadable inputs, among them a
+cell drawn only on layer 99/0. The fault no_substrate_tie removes the pSD of every substrate tie,
 and the script must then fail both cells.
 
 The results on the cells of this commit are given below

@@ -236,12 +236,17 @@ DC shift between OUT and INN, from VCM - 450 mV to VCM + 450 mV in 10 mV
 steps, while the inputs stay at VCM. A side whose gain stays above 60 dB to
 the end of the sweep is given the sweep's extent.
 
-The testbench writes its half period, transient stop time, step count, AC
-stop frequency and the point counts of its AC and swing sweeps into
-ota_setup.txt. The post-processing refuses a record with any other row
-count, a transient that ends before the stop time, anything but one rising
-and one falling output step, and a loop-gain sweep that ends short of its
-stop frequency or still above 0 dB. At tt, tests/test_ota_hand.py holds
+The testbench writes its half period, transient stop time, largest
+transient step, step count, AC stop frequency and the point counts of its AC
+and swing sweeps into ota_setup.txt. The post-processing refuses a record
+with any other row count, a transient with two neighbouring rows further
+apart than the largest step (1e-3 slack for the printed digits), a
+transient that ends before the stop time, a step followed by less than a
+half period before the next step or the end of the record, anything but one
+rising and one falling output step, and a loop-gain sweep that ends short
+of its stop frequency or still above 0 dB. The rendered testbench ends six
+half periods after its start, one half period after the falling step, and
+tests/test_netlist.py holds that. At tt, tests/test_ota_hand.py holds
 gain_db to the hand gain of section 4.2 (1 dB), pm_deg to the estimate of
 section 4.3 with the testbench's load (2 deg), settle_us to
 ln(1000) / (2 pi fc) of the charge-transfer crossover (ratio 0.8 to 1.4),

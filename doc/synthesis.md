@@ -169,6 +169,15 @@ see a wrongly sized capacitor.
 | response of the quantised netlist read by erisc.scnet | f3db 125 ± 1.25 Hz, at least 44 dB | test_target_from_netlist |
 | cap_cmim sum read by erisc.scnet against the report | 1e-9 | test_capacitance_sum_equals_report |
 
+The ideal-switch deck writes its clock, tones, amplitude, period counts,
+sample phase and largest step into a setup file beside the record. The
+check removes both files before it starts ngspice, so a run that writes
+neither is refused rather than read from an earlier run. It refuses a
+record that ends before the last period, starts after the first sample or
+holds two neighbouring rows further apart than the largest step (1e-3
+slack for the printed digits), and a comparison in which a tone is missing
+on either side.
+
 The rounding window of a quantised coefficient is bounded by the corners of
 the box of its unit counts ± 0.5 unit. The coefficient rises with the series
 capacitors and falls with the shunt and the integrating capacitor, so the
