@@ -150,8 +150,8 @@ def _at(where):
 
 
 def _unread_figure(unread):
-    found = ", ".join(f"{name} only on {', '.join(f'{layer}/{datatype}' for layer, datatype in pairs)}"
-                      for name, pairs in unread)
+    found = ", ".join(f"{name} on {', '.join(f'{layer}/{datatype}' for layer, datatype in pairs)}"
+                      f" outside {JUDGED[name][0]}/{JUDGED[name][1]}" for name, pairs in unread)
     return f"{found}, not judged"
 
 
@@ -214,14 +214,16 @@ def _drawn(layout, top):
 
 
 def _unread(layout, top, names):
-    """(name, [(layer, datatype), ...]) of each judged layer drawn only on datatypes the check does not read."""
+    """(name, [(layer, datatype), ...]) of each judged layer drawn on other datatypes outside its read one."""
     drawn = _drawn(layout, top)
     found = []
     for name in names:
         layer = JUDGED[name]
-        others = [pair for pair in drawn if pair[0] == layer[0] and pair != layer]
-        if others and layer not in drawn:
-            found.append((name, others))
+        read = _region(layout, top, layer)
+        outside = [pair for pair in drawn if pair[0] == layer[0] and pair != layer
+                   and not (_region(layout, top, pair) - read).is_empty()]
+        if outside:
+            found.append((name, outside))
     return found
 
 
@@ -265,7 +267,8 @@ def check_latchup(layout, top):
     ties = ((activ & psd) - nwell).merged().overlapping(cont)
     item = LatchupItem(nplus=nplus.count(), ties=ties.count())
 
-    # A layer drawn only on another datatype would read as empty and pass.
+    # A shape drawn on another datatype is not read, so N+ or a well there
+    # would pass unseen.
     item.unread = _unread(layout, top, ("Activ", "pSD", "NWell", "Cont"))
     if item.unread:
         item.passed = False

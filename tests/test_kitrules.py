@@ -426,7 +426,18 @@ def test_latchup_layer_only_on_another_datatype_fails(tmp_path, capsys, moved, n
     lines = capsys.readouterr().out.splitlines()
     failed = [line for line in lines if line.endswith("FAIL")]
     assert len(failed) == 1
-    assert f"{name} only on {moved[0]}/20, not judged" in failed[0]
+    assert f"{name} on {moved[0]}/20 outside {moved[0]}/0, not judged" in failed[0]
+
+
+def test_latchup_nplus_on_another_datatype_beside_drawn_activ_fails(tmp_path, capsys):
+    # The tie is drawn on 1/0 and the N+, 32 um away, on 1/20.
+    shapes = tie(0.0, 0.0, 1.0, 1.0) + [((1, 20), box(32.0, 0.0, 33.0, 1.0))]
+    path = write_gds(tmp_path / "mixed.gds", shapes)
+    item = measure(path).item("LU.b")
+    assert item.unread == [("Activ", [(1, 20)])]
+    assert not item.passed
+    assert cli.main(["kit-rules", str(path)]) == 1
+    assert "Activ on 1/20 outside 1/0, not judged" in capsys.readouterr().out
 
 
 def test_metal_only_on_another_datatype_fails(tmp_path):
@@ -441,8 +452,8 @@ def test_metal_only_on_another_datatype_fails(tmp_path):
     assert report.item("Mn.e", "Metal3").passed
 
 
-def test_other_datatypes_beside_the_drawing_are_left_alone(tmp_path):
-    # pins and texts on top of drawn metal, as the kit's PCells leave them
+def test_other_datatypes_inside_the_drawing_are_left_alone(tmp_path):
+    # pins on top of drawn metal, as the kit's PCells leave them
     shapes = line_pair("Metal2", 0.50, 0.245, 2.0, 0.20) + tie(0.0, 5.0, 1.0, 6.0)
     shapes += [((10, 2), box(0.5, 0.1, 1.0, 0.4)), ((1, 20), box(0.0, 5.0, 1.0, 6.0))]
     report = measure(write_gds(tmp_path / "pins.gds", shapes))

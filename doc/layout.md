@@ -249,11 +249,11 @@ boxes and paths all lie off the judged layers). Its last line is
 `kit-rules: PASS` or `kit-rules: FAIL (N misses)`.
 
 The judged layers are Activ, pSD, NWell, Cont and Metal1 to TopMetal2, each
-read on datatype 0 only. A judged layer that is drawn on other datatypes but
-not on datatype 0 would read as empty, so the items that read it fail as not
-judged and name the datatypes found (for example `Activ only on 1/20`).
-Texts, and other datatypes beside a drawn datatype 0, such as the pins of
-the kit's PCells, are left alone.
+read on datatype 0 only. A shape of a judged layer on another datatype that
+reaches outside the datatype-0 shapes would go unseen, so the items that
+read the layer fail as not judged and name the datatypes found (for example
+`Activ on 1/20 outside 1/0`). Texts are left alone, and so are shapes that
+lie inside the drawing, such as the pins of the kit's PCells.
 
 LU.b is measured on the N+ area outside a well (Activ without pSD, outside
 NWell) against the substrate ties (Activ under pSD, outside NWell, holding a
@@ -283,8 +283,8 @@ into a temporary folder: each rule 5 nm either side of its space, width and
 run, notches, unequal pairs in both orders, N+ 5 nm either side of 20 um,
 the long strip, an uncontacted pSD area, N+ inside NWell, contacted P+
 inside NWell (no tie), a 45-degree edge beside a 0.1 um gap, each judged
-layer moved to another datatype, and the unreadable inputs, among them a
-cell drawn only on layer 99/0. The fault no_substrate_tie removes the pSD of every substrate tie,
+layer moved to another datatype, N+ on 1/20 beside a tie on 1/0, and the
+unreadable inputs, among them a cell drawn only on layer 99/0. The fault no_substrate_tie removes the pSD of every substrate tie,
 and the script must then fail both cells.
 
 The results on the cells of this commit are given below
