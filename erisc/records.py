@@ -78,8 +78,9 @@ def read_table(path, columns, rows_min=2, rows=None, error=ValueError):
     return np.array(found)
 
 
-# wrdata prints nine digits, which at 1e5 steps of a run moves a gap by up
-# to 2e-4 of a step.
+# wrdata prints nine significant digits, so a gap read back can be off by a
+# unit of the last digit, up to 1e-8 of the end time. The slack covers runs
+# of up to 1e5 largest steps (the ideal-switch deck takes 44,800).
 SPACING_SLACK = 1e-3
 
 
