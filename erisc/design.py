@@ -54,22 +54,23 @@ def _table(value, where, required, optional=()):
     return value
 
 
-def _positive(value, where):
+def positive(value, where, error=DesignError):
+    """A positive finite number of the design file as a float, or the given error."""
     # TOML reads nan and inf as floats, and a NaN passes every comparison test
     # as false, so finiteness is checked on its own.
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DesignError(f"{where}: expected a positive number, got {value!r}")
+        raise error(f"{where}: expected a positive number, got {value!r}")
     if not math.isfinite(value):
-        raise DesignError(f"{where}: expected a finite number, got {value!r}")
+        raise error(f"{where}: expected a finite number, got {value!r}")
     if value <= 0:
-        raise DesignError(f"{where}: expected a positive number, got {value!r}")
+        raise error(f"{where}: expected a positive number, got {value!r}")
     return float(value)
 
 
 def _check_device(name, device, where):
     _table(device, f"{where}.{name}", ("w", "l"), DEVICE_KEYS)
-    w = _positive(device["w"], f"{where}.{name}.w")
-    l = _positive(device["l"], f"{where}.{name}.l")
+    w = positive(device["w"], f"{where}.{name}.w")
+    l = positive(device["l"], f"{where}.{name}.l")
     ng = device.get("ng", 1)
     if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
         raise DesignError(f"{where}.{name}.ng: expected a whole number >= 1, got {ng!r}")
@@ -103,7 +104,7 @@ def load(path):
     if filt["kit"] not in KNOWN_KITS:
         raise DesignError(f"filter.kit: unknown kit '{filt['kit']}' (known: {', '.join(KNOWN_KITS)})")
     for key in ("vdd", "vcm", "f3db_hz", "fclk_hz"):
-        _positive(filt[key], f"filter.{key}")
+        positive(filt[key], f"filter.{key}")
     if not filt["vcm"] < filt["vdd"]:
         raise DesignError(f"filter.vcm: {filt['vcm']} V is not below vdd ({filt['vdd']} V)")
 
@@ -113,7 +114,7 @@ def load(path):
         where = f"cell.{cell_name}"
         cell = _table(cells[cell_name], where, expected["values"] + ("devices",))
         for key in expected["values"]:
-            cell[key] = _positive(cell[key], f"{where}.{key}")
+            cell[key] = positive(cell[key], f"{where}.{key}")
         devices = _table(cell["devices"], f"{where}.devices", expected["devices"])
         cell["devices"] = {
             name: _check_device(name, devices[name], f"{where}.devices")

@@ -213,9 +213,8 @@ def _drawn(layout, top):
     return sorted(pairs)
 
 
-def _unread(layout, top, names):
+def _unread(layout, top, names, drawn):
     """(name, [(layer, datatype), ...]) of each judged layer drawn on other datatypes outside its read one."""
-    drawn = _drawn(layout, top)
     found = []
     for name in names:
         layer = JUDGED[name]
@@ -257,7 +256,7 @@ def grown(region, pen):
     return result.merged()
 
 
-def check_latchup(layout, top):
+def check_latchup(layout, top, drawn):
     activ = _region(layout, top, ACTIV)
     psd = _region(layout, top, PSD)
     nwell = _region(layout, top, NWELL)
@@ -269,7 +268,7 @@ def check_latchup(layout, top):
 
     # A shape drawn on another datatype is not read, so N+ or a well there
     # would pass unseen.
-    item.unread = _unread(layout, top, ("Activ", "pSD", "NWell", "Cont"))
+    item.unread = _unread(layout, top, ("Activ", "pSD", "NWell", "Cont"), drawn)
     if item.unread:
         item.passed = False
         return item
@@ -358,7 +357,7 @@ def _visible(low, high, facing):
     return length
 
 
-def check_spacing(layout, top, rule, layer):
+def check_spacing(layout, top, rule, layer, drawn):
     # Coordinates are doubled so that half of W is a whole number on any
     # database unit.  Erosion by half of W leaves nothing of a line exactly W
     # wide and keeps a line 1 dbu wider.
@@ -368,7 +367,7 @@ def check_spacing(layout, top, rule, layer):
     run = round(rule.run / unit)
     search = SEARCH_FACTOR * space
     item = SpacingItem(rule=rule.name, layer=layer, wide=0, run=rule.run, search=search * unit)
-    item.unread = _unread(layout, top, (layer,))
+    item.unread = _unread(layout, top, (layer,), drawn)
     if item.unread:
         item.passed = False
         return item
@@ -428,11 +427,12 @@ def check_spacing(layout, top, rule, layer):
 
 def measure(path):
     layout, top = read(path)
+    drawn = _drawn(layout, top)
     report = CellReport(file=Path(path).name, cell=top.name)
-    report.items.append(check_latchup(layout, top))
+    report.items.append(check_latchup(layout, top, drawn))
     for rule in SPACING_RULES:
         for layer in rule.layers:
-            report.items.append(check_spacing(layout, top, rule, layer))
+            report.items.append(check_spacing(layout, top, rule, layer, drawn))
     return report
 
 

@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 import sympy
 
+from erisc.design import load as load_design
+from erisc.design import positive
+
 # ---------------------------------------------------------------------------
 # biquad branches
 # ---------------------------------------------------------------------------
@@ -341,13 +344,7 @@ def settings(design):
             raise SynthError(f"synth: missing key '{key}'")
         value = table[key]
         if kind is float:
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise SynthError(f"synth.{key}: expected a positive number, got {value!r}")
-            if not math.isfinite(value):
-                raise SynthError(f"synth.{key}: expected a finite number, got {value!r}")
-            if not value > 0:
-                raise SynthError(f"synth.{key}: expected a positive number, got {value!r}")
-            value = float(value)
+            value = positive(value, f"synth.{key}", SynthError)
         elif not isinstance(value, str):
             raise SynthError(f"synth.{key}: expected a string, got {value!r}")
         values[key] = value
@@ -1094,9 +1091,7 @@ def write(design_path, out_dir):
     """Run synthesis on a design file and write its record, report and netlists."""
     import json
 
-    from erisc import design as design_file
-
-    data = design_file.load(design_path)
+    data = load_design(design_path)
     design = synthesise(data)
     design_name = Path(design_path).as_posix()
     out_dir = Path(out_dir)
