@@ -25,6 +25,10 @@ EDGE = 0.001
 SAMPLE_PHASE = 0.5 - GAP / 2 - EDGE
 STEPS_PER_PHASE = 10
 
+# 1e14 Ohm was found by trial: 1e15 still leaves the run singular, and 1e12
+# leaks enough from a virtual ground held off 0 V to move a DC gain by 2.6 %.
+SHUNT_OHM = 1e14
+
 COHERENCE_BINS = 1e-6
 END_TOLERANCE = 1e-6
 RUN_TIMEOUT_S = 900
@@ -89,8 +93,13 @@ def models_dir():
     return models
 
 
-def render_deck(netlist, out_dir, tones_hz, fclk_hz, settle_periods, record_periods, amplitude):
-    """Write the transient deck of a filter netlist into out_dir; return its path."""
+def render_deck(netlist, out_dir, tones_hz, fclk_hz, settle_periods, record_periods, amplitude, offset=0.0,
+                shunt_ohm=SHUNT_OHM):
+    """Write the transient deck of a filter netlist into out_dir; return its path.
+
+    offset is a DC level in V under the tones, for a DC gain read as the mean of the samples.
+    shunt_ohm places that resistance from every node to ground, None none.
+    """
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise VerifyError(f"{netlist}: no such netlist")
@@ -102,6 +111,11 @@ def render_deck(netlist, out_dir, tones_hz, fclk_hz, settle_periods, record_peri
     check_tones(tones_hz, fclk_hz, record_periods)
     if not amplitude > 0:
         raise VerifyError(f"amplitude {amplitude!r} V is not positive")
+    if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+        raise VerifyError(f"offset {offset!r} V is not a finite number")
+    if shunt_ohm is not None and (isinstance(shunt_ohm, bool) or not isinstance(shunt_ohm, (int, float))
+                                  or not 0 < shunt_ohm < math.inf):
+        raise VerifyError(f"shunt {shunt_ohm!r} Ohm is not a positive finite number")
 
     text = environment().get_template(TEMPLATE).render(
         source=f"erisc/templates/{TEMPLATE}",
@@ -111,6 +125,8 @@ def render_deck(netlist, out_dir, tones_hz, fclk_hz, settle_periods, record_peri
         fclk_hz=float(fclk_hz),
         tones_hz=tones_hz,
         amplitude=float(amplitude),
+        offset=float(offset),
+        shunt_ohm=None if shunt_ohm is None else float(shunt_ohm),
         settle_periods=settle_periods,
         record_periods=record_periods,
         gap=GAP,

@@ -21,3 +21,13 @@ def design_copy(tmp_path):
     target = tmp_path / "ecg_lpf.toml"
     shutil.copy(DESIGN, target)
     return target
+
+
+def spread_variant(target, spread_limit, budget_uvrms):
+    """The design file with another spread limit and noise budget, written to target."""
+    text = DESIGN.read_text()
+    for key, value in (("spread_limit", spread_limit), ("noise_budget_uvrms", budget_uvrms)):
+        line = next(line for line in text.splitlines() if line.startswith(key + " "))
+        text = text.replace(line, f"{key:<19} = {float(value)!r}")
+    Path(target).write_text(text)
+    return Path(target)

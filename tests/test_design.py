@@ -196,11 +196,11 @@ def test_top_tables(tmp_path, text, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("spread_limit        = 6.0", "spread_limt         = 6.0",
+    ("spread_limit        = 20.0", "spread_limt         = 20.0",
      r"synth: unknown keys \['spread_limt'\] \(missing spread_limit\)$"),
-    ("spread_limit        = 6.0", "spread_limit        = 6.0\nspread_max          = 6.0",
+    ("spread_limit        = 20.0", "spread_limit        = 20.0\nspread_max          = 6.0",
      r"synth: unknown keys \['spread_max'\]$"),
-    ("spread_limit        = 6.0", "", r"synth: missing key 'spread_limit'$"),
+    ("spread_limit        = 20.0", "", r"synth: missing key 'spread_limit'$"),
 ])
 def test_synth_keys(design_copy, old, new, message):
     _edit(design_copy, old, new)
@@ -286,9 +286,11 @@ def test_design_number_not_finite(design_copy, old, new, message):
     ("unit_w_um           = 5.77", "unit_w_um           = inf", r"synth.unit_w_um: expected a finite number, got inf$"),
     ("smallest_units_step = 0.25", "smallest_units_step = inf",
      r"synth.smallest_units_step: expected a finite number, got inf$"),
-    ("spread_limit        = 6.0", "spread_limit        = nan", r"synth.spread_limit: expected a finite number, got nan$"),
-    ("tnode_parasitic_ff  = 2.0", "tnode_parasitic_ff  = -inf",
-     r"synth.tnode_parasitic_ff: expected a finite number, got -inf$"),
+    ("spread_limit        = 20.0", "spread_limit        = nan", r"synth.spread_limit: expected a finite number, got nan$"),
+    ("tnode_switch_ff     = 0.52", "tnode_switch_ff     = -inf",
+     r"synth.tnode_switch_ff: expected a finite number, got -inf$"),
+    ("noise_band_hz       = [0.1, 125.0]", "noise_band_hz       = [0.1, nan]",
+     r"synth.noise_band_hz: expected a finite number, got nan$"),
 ])
 def test_synth_number_not_finite(design_copy, old, new, message):
     _edit(design_copy, old, new)
@@ -320,7 +322,7 @@ def test_design_boolean_for_a_number(design_copy, old, new, message):
 
 
 def test_synth_boolean_for_a_number(design_copy):
-    _edit(design_copy, "spread_limit        = 6.0", "spread_limit        = true")
+    _edit(design_copy, "spread_limit        = 20.0", "spread_limit        = true")
     with pytest.raises(synth.SynthError, match=r"synth.spread_limit: expected a positive number, got True$"):
         synth.settings(design_file.load(design_copy))
 

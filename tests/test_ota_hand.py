@@ -87,6 +87,20 @@ def hand_settle_us(crossover_khz):
     return math.log(1000) / (2 * math.pi * crossover_khz * 1e3) * 1e6
 
 
+def two_pole_settle_us(crossover_khz, margin_deg):
+    """Settling to 0.1 % on the slower closed-loop pole of an integrator and one more pole.
+
+    The second pole sits at fc tan(PM). With a margin above 76 deg both closed
+    loop poles are real and the slower one lies above fc, up to 2 fc.
+    """
+    crossover = 2 * math.pi * crossover_khz * 1e3
+    second = crossover * math.tan(math.radians(margin_deg))
+    unity = crossover * math.sqrt(1 + (crossover / second) ** 2)
+    discriminant = second * second - 4 * second * unity
+    rate = (second - math.sqrt(discriminant)) / 2 if discriminant > 0 else second / 2
+    return math.log(1000) / rate * 1e6
+
+
 def x1_farad(point):
     """Gate of M6 to its source and bulk, with the drains on x1 of M2, M4 and MP2.
 
@@ -304,9 +318,25 @@ def test_margin_follows_the_second_pole(bench, design):
     check_difference("pm_deg", printed(bench.post, "pm_deg"), hand, MARGIN_TOLERANCE_DEG)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with beta_min 0.54 the transfer loop has a margin of "
+                   "78 deg, its second pole puts the slower closed-loop pole near 1.5 fc, and the "
+                   "one-pole estimate is 1.4 times too slow (bench 2.76 us, hand 3.85 us at tt)")
 def test_settling_follows_the_transfer_crossover(bench):
     hand = hand_settle_us(printed(bench.post, "fc_transfer_khz"))
     check_ratio("settle_us", printed(bench.post, "settle_us"), hand, SETTLE_RATIO_LOW, SETTLE_RATIO_HIGH)
+
+
+def test_settling_follows_the_two_pole_loop(bench):
+    hand = two_pole_settle_us(printed(bench.post, "fc_transfer_khz"), printed(bench.post, "pm_transfer_deg"))
+    check_ratio("settle_us", printed(bench.post, "settle_us"), hand, SETTLE_RATIO_LOW, SETTLE_RATIO_HIGH)
+
+
+@pytest.mark.parametrize("margin_deg, expected", [(89.999, 1.0), (78.04, 1.497), (76.0, 1.0 / 0.5)])
+def test_two_pole_rate_hand(margin_deg, expected):
+    # closed-loop rate over fc: s^2 + p2 s + p2 wu = 0 with p2 = fc tan(PM);
+    # at 76 deg the two poles meet near 2 fc
+    rate = hand_settle_us(100.0) / two_pole_settle_us(100.0, margin_deg)
+    assert rate == pytest.approx(expected, rel=0.02)
 
 
 @pytest.mark.parametrize("side", ["high", "low"])

@@ -164,11 +164,23 @@ def test_tnetwork_hand():
 
 
 def test_tnetwork_group_minimum():
-    # one T branch at r = 0.01 and no plain branch: D = sqrt(1 / 0.01) = 10 units
-    capacitors = synth.realise_group({"D": 1.0, "C": 0.01}, "D", 1.0, 6.0, 0.0)
+    # one T branch at r = 0.01 and no plain branch: D = sqrt(1 / 0.01) = 10 units,
+    # inside the window 1 / (0.01 x 14) to 12 of a spread limit of 12
+    capacitors = synth.realise_group({"D": 1.0, "C": 0.01}, "D", 1.0, 12.0, 0.0)
     assert capacitors["D"].units == pytest.approx(10.0)
     assert capacitors["C"].tnetwork == pytest.approx((1.0, 1.0, 8.0))
     assert synth.tnetwork_value(*capacitors["C"].tnetwork) / capacitors["D"].units == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("ratio, realised", [(0.0207, False), (0.0209, True)])
+def test_tnetwork_bound_of_the_spread_limit(ratio, realised):
+    # With every drawn part within 6 times the smallest, a T-network reaches at
+    # best 1 / (6 x 8) = 0.020833 of the integrating capacitor.
+    capacitors = synth.realise_group({"D": 1.0, "C": ratio}, "D", 1.0, 6.0, 0.0)
+    assert (capacitors is not None) == realised
+    if realised:
+        assert capacitors["D"].units <= 6.0 + 1e-9
+        assert max(capacitors["C"].tnetwork) <= 6.0 + 1e-9
 
 
 def test_tnetwork_spread_limit_edges():
@@ -203,11 +215,26 @@ def test_section_figures_within_tolerance(built):
     ("order   = 6", "order   = 5", "order 5 is odd"),
     ("order   = 6", "", "filter: missing key 'order'"),
     ("f3db_hz = 125.0", "f3db_hz = 4000.0", "edge 4000 Hz is not below half the clock"),
-    ("spread_limit        = 6.0", "", "synth: missing key 'spread_limit'"),
-    ("spread_limit        = 6.0", "spread_limit        = -6.0", "synth.spread_limit: expected a positive number"),
+    ("spread_limit        = 20.0", "", "synth: missing key 'spread_limit'"),
+    ("spread_limit        = 20.0", "spread_limit        = -20.0", "synth.spread_limit: expected a positive number"),
     ('numerator           = "auto"', 'numerator           = "ladder"', "'ladder' is not auto"),
     ("f3db_hz = 125.0", "f3db_hz = true", r"filter.f3db_hz: expected a positive number, got True"),
-    ("smallest_units_max  = 8.0", "smallest_units_max  = 1.0", "section 1: .* misses its limit"),
+    ("smallest_units_max  = 16.0", "smallest_units_max  = 1.0", "section 1: .* misses its limit"),
+    ("noise_budget_uvrms  = 130.0", "noise_budget_uvrms  = 90.0",
+     r"noise budget 90 uVrms is not met: the least switched-capacitor noise reached is \d+\.\d uVrms"),
+    ("noise_band_hz       = [0.1, 125.0]", "noise_band_hz       = [125.0, 0.1]",
+     "synth.noise_band_hz: 125 Hz is not below 0.1 Hz"),
+    ("noise_band_hz       = [0.1, 125.0]", "noise_band_hz       = [0.1, 4000.0]",
+     r"synth.noise_band_hz: 4000 Hz is not below half the clock \(4000 Hz\)"),
+    ("noise_band_hz       = [0.1, 125.0]", "noise_band_hz       = [0.1, 125.0, 300.0]",
+     "synth.noise_band_hz: expected 2 numbers, got 3"),
+    ("noise_band_hz       = [0.1, 125.0]", "noise_band_hz       = 125.0",
+     "synth.noise_band_hz: expected a list of numbers, got 125.0"),
+    ("noise_budgets_uvrms = [", "noise_budgets_uvrms = [-1.0, ",
+     "synth.noise_budgets_uvrms: expected a positive number, got -1.0"),
+    ("opamp_beta_least    = 0.3", "opamp_beta_least    = 1.01", "synth.opamp_beta_least: must be at most 1"),
+    ("opamp_load_max_pf   = 4.0", "opamp_load_max_pf   = 2.0",
+     "section 3: no capacitor set keeps its op-amps within 2 pF and a feedback factor of 0.3"),
 ])
 def test_bad_input_exits(design_copy, tmp_path, old, new, message):
     _edit(design_copy, old, new)
@@ -249,20 +276,18 @@ def test_gbw_row_follows_beta_min(built):
 # op-amp loads and feedback factors, hand design
 # ---------------------------------------------------------------------------
 
-def _hand_design(capacitors, tnode_units=0.04, unit_ff=50.0, vout_pf=2.0):
+def _hand_loads(capacitors, tnode_units=0.04, unit_ff=50.0, vout_pf=2.0):
     from types import SimpleNamespace
 
-    quantised = {name: synth.Capacitor(name, tnetwork=value) if isinstance(value, tuple)
+    quantised = {name: synth.Capacitor(name, tnetwork=value, tnode=tnode_units) if isinstance(value, tuple)
                  else synth.Capacitor(name, value) for name, value in capacitors.items()}
-    section = SimpleNamespace(index=1, realisation=SimpleNamespace(quantised=quantised))
     config = SimpleNamespace(unit_ff=unit_ff, vout_load_pf=vout_pf)
-    return SimpleNamespace(config=config, sections=[section], tnode_units=tnode_units)
+    return synth.phase_loads([(1, quantised)], 1, config)
 
 
 def test_opamp_loads_hand():
     # D 10, C T(4,4,4), E 7, G T(2,2,2), B 15, A 5, F 3 units of 50 fF, 0.04 units on each T-node
-    loads = synth.opamp_loads(_hand_design(
-        {"D": 10, "C": (4, 4, 4), "E": 7, "G": (2, 2, 2), "B": 15, "A": 5, "F": 3}))
+    loads = _hand_loads({"D": 10, "C": (4, 4, 4), "E": 7, "G": (2, 2, 2), "B": 15, "A": 5, "F": 3})
     tee = 4 * 8.04 / 12.04
     gee = 2 * 4.04 / 6.04
 
@@ -289,7 +314,7 @@ def test_opamp_loads_hand():
 def test_opamp_loads_damping_tnetwork_hand():
     # F as T(4,4,4) with 0.04 units on the T-node splits into 16/12.04 across the
     # op-amp and 4 x 4.04/12.04 to ground on either side
-    loads = synth.opamp_loads(_hand_design({"D": 10, "C": 2, "G": 2, "B": 9, "A": 3, "F": (4, 4, 4)}))
+    loads = _hand_loads({"D": 10, "C": 2, "G": 2, "B": 9, "A": 3, "F": (4, 4, 4)})
     across, shunt = 16 / 12.04, 4 * 4.04 / 12.04
     second = loads["s1_i2"]["phases"]["p2"]
     assert second["beta"] == pytest.approx((9 + across) / (9 + across + 3 + shunt), rel=1e-9)
@@ -319,7 +344,7 @@ def test_conventional_assignment_equal(built):
 def test_spread_per_group(capacitors, expected):
     values = {name: synth.Capacitor(name, tnetwork=value) if isinstance(value, tuple) else synth.Capacitor(name, value)
               for name, value in capacitors.items()}
-    assert synth._spread(values) == pytest.approx(expected)
+    assert synth.spread(values) == pytest.approx(expected)
 
 
 def test_deviation_against_scipy(built):
@@ -331,7 +356,7 @@ def test_deviation_against_scipy(built):
     _, realised = signal.sosfreqz(built.sos("quantised"), worN=band, fs=FCLK)
     expected = np.max(np.abs(20 * np.log10(np.abs(realised) / np.abs(ideal))))
     assert record["deviation_db"] == pytest.approx(expected, abs=1e-9)
-    assert record["deviation_db"] == pytest.approx(0.4065, abs=1e-3)
+    assert record["deviation_db"] == pytest.approx(0.4596, abs=1e-3)
 
 
 def test_dc_gain_unity(built):
@@ -361,13 +386,20 @@ def test_quantisation_steps():
     assert (steps[0], steps[-1]) == (1.0, 8.0)
 
 
-def test_tnetwork_dropped_when_bounds_cross():
-    # E forces D >= 20, while C as a T-network would need D <= 3.33, so C goes plain
-    capacitors = synth.realise_group({"D": 1.0, "E": 0.05, "C": 0.1, "G": 0.01}, "D", 1.0, 6.0, 0.0)
+def test_unswitched_branch_below_the_spread_limit_is_refused():
+    # E is unswitched, so it stays plain, and at 0.05 it forces D to 20 times
+    # the smallest, past a spread limit of 6; at 19 it still fits
+    assert synth.realise_group({"D": 1.0, "E": 0.05, "C": 0.1, "G": 0.01}, "D", 1.0, 6.0, 0.0) is None
+    capacitors = synth.realise_group({"D": 1.0, "E": 0.05, "C": 0.1}, "D", 1.0, 20.0, 0.0)
     assert capacitors["D"].units == pytest.approx(20.0)
     assert capacitors["C"].tnetwork is None and capacitors["C"].units == pytest.approx(2.0)
-    assert capacitors["G"].tnetwork == pytest.approx((1.0, 1.0, 3.0))
-    assert sum(capacitor.drawn() for capacitor in capacitors.values()) == pytest.approx(28.0)
+    assert synth.realise_group({"D": 1.0, "E": 0.05, "C": 0.1}, "D", 1.0, 19.99, 0.0) is None
+
+
+def test_tnetworks_of_far_apart_ratios_are_refused():
+    # Two T-networks at 0.1 and 0.01 with Ca = Cb = 1: the shunt of the second
+    # needs D >= 1 / (0.01 x 8) = 12.5, the shunt of the first D <= 1 / (0.1 x 3)
+    assert synth.realise_group({"D": 1.0, "C": 0.1, "G": 0.01}, "D", 1.0, 6.0, 0.0) is None
 
 
 def test_section_pole_hand():

@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, ROOT, spread_variant
 from erisc import design as design_file
 from erisc import scnet
 from erisc import synth
@@ -143,7 +143,7 @@ def test_coefficient_check_missing_branch():
 
 def test_capacitance_sum_equals_report(written):
     total = scnet.read(written["quantised"]).capacitance_sum()
-    report = written["record"]["totals"]["minimised"]
+    report = written["record"]["totals"]["noise_bounded"]
     assert total["instances"] == report["units"]
     assert total["cap_cmim_ff"] / 1000 == pytest.approx(report["pf"], rel=1e-9)
 
@@ -213,8 +213,39 @@ def test_halved_escapes_listed(halved_cases):
     assert escapes == set(_known_misses())
 
 
-def test_tnetwork_read_by_scnet_hand(written):
-    # C of section 1 is T(2,2,2) with 2 fF on its T-node, over D of 13 units
-    coefficient = scnet.read(written["quantised"]).coefficients()[("s1_v1", "s1_v2", "id")]
-    assert coefficient["units"] == {"fb": 13, "a": 2, "b": 2, "c": 2}
-    assert coefficient["ratio"] == pytest.approx(4 / (6 + 2 / 50.86255) / 13, rel=1e-9)
+@pytest.fixture(scope="module")
+def tnetwork_written(tmp_path_factory):
+    """The filter at a spread limit of 6, where T-networks carry the small branches."""
+    out = tmp_path_factory.mktemp("spread6")
+    path = spread_variant(out / "spread6.toml", 6.0, 300.0)
+    synth.write(path, out)
+    return {"record": json.loads((out / "synth.json").read_text()), "quantised": out / "fl_filter.spice"}
+
+
+def test_tnetwork_read_by_scnet_hand(tnetwork_written):
+    # C of section 1 is T(4,4,5) over D of 24 units. Its T-node carries the
+    # bottom plate of Cb, 4 x 1.114126 fF (Metal5 of 6.97 um square, 7.136 aF/um2
+    # and 27.527 aF/um), the off switch, 0.52 fF, and 30 um of 0.2 um Metal2 at
+    # 73.232 aF/um, so 7.173464 fF in all.
+    record = tnetwork_written["record"]["sections"][0]["capacitors"]
+    assert record["C"] == {"tnetwork": [4, 4, 5], "tnode_ff": pytest.approx(7.173464, abs=1e-6)}
+    assert record["D"] == {"units": 24}
+    coefficient = scnet.read(tnetwork_written["quantised"]).coefficients()[("s1_v1", "s1_v2", "id")]
+    assert coefficient["units"] == {"fb": 24, "a": 4, "b": 4, "c": 5}
+    assert coefficient["ratio"] == pytest.approx(16 / (13 + 7.173464 / 50.86255) / 24, rel=1e-6)
+
+
+def test_tnetwork_design_holds_its_spread(tnetwork_written):
+    record = tnetwork_written["record"]
+    assert record["spread_limit"] == 6.0
+    for section in record["sections"]:
+        assert section["spread"] <= 6.0 + 1e-9
+        assert section["minimised"]["spread"] <= 6.0 + 1e-9
+    assert record["assignments"]["noise_bounded"]["noise_uvrms"] <= 300.0
+
+
+def test_tnetwork_netlist_target_and_coefficients(tnetwork_written):
+    network = scnet.read(tnetwork_written["quantised"])
+    f3db, attenuation = synth.edge_and_attenuation(lambda f: network.response(f, FCLK), FCLK, 125.0)
+    assert abs(f3db - 125.0) <= 1.25
+    assert attenuation >= 44.0

@@ -5,6 +5,10 @@
 * {{ which }} capacitors, unit cap_cmim {{ '%g' % unit_w }}u x {{ '%g' % unit_l }}u
 * Ideal switches and op-amps make this a view for checking synthesis only,
 * never a signed-off cell. Node 0 is the analog ground (VCM).
+{% if probe %}
+* Probe view. VIN drives the non-inverting input of op-amp {{ probe }},
+* and the filter input is tied to node 0.
+{% endif %}
 {% macro cap(name, plus, minus, shapes) %}
 {% for w, l in shapes %}
 X{{ name }}_{{ loop.index }} {{ plus }} {{ minus }} cap_cmim w={{ '%.4f' % w }}u l={{ '%.4f' % l }}u
@@ -17,8 +21,8 @@ X{{ name }}_{{ loop.index }} {{ plus }} {{ minus }} cap_cmim w={{ '%.4f' % w }}u
 * ---------------------------------------------------------------------------
 * section {{ section.index }}: Q {{ '%.4f' % section.q }}, {{ section.damping }} damping, {{ section.form }} numerator
 * ---------------------------------------------------------------------------
-Es{{ section.index }}_op1 {{ section.v1 }} 0 0 {{ section.x1 }} 1e6
-Es{{ section.index }}_op2 {{ section.v2 }} 0 0 {{ section.x2 }} 1e6
+Es{{ section.index }}_op1 {{ section.v1 }} 0 {{ section.plus1 }} {{ section.x1 }} 1e6
+Es{{ section.index }}_op2 {{ section.v2 }} 0 {{ section.plus2 }} {{ section.x2 }} 1e6
 {% for branch in branches if branch.section == section.index %}
 {% set stem = 's%d_%s' % (branch.section, branch.name) %}
 {{ '' }}

@@ -22,9 +22,9 @@ Xfilter VIN VOUT P1 P2 fl_filter
 Vp1  P1 0 pulse(0 1 {{ n(gap / 2 * period) }} {{ n(edge * period) }} {{ n(edge * period) }} {{ n(width) }} {{ n(period) }})
 Vp2  P2 0 pulse(0 1 {{ n((0.5 + gap / 2) * period) }} {{ n(edge * period) }} {{ n(edge * period) }} {{ n(width) }} {{ n(period) }})
 
-* input tones, {{ '%g' % amplitude }} V each
+* input tones, {{ '%g' % amplitude }} V each{{ ', on a %g V offset' % offset if offset else '' }}
 {% for tone in tones_hz %}
-Vtone{{ loop.index }}  {{ 'VIN' if loop.first else 'tone%d' % (loop.index - 1) }} {{ '0' if loop.last else 'tone%d' % loop.index }} sin(0 {{ n(amplitude) }} {{ n(tone) }})
+Vtone{{ loop.index }}  {{ 'VIN' if loop.first else 'tone%d' % (loop.index - 1) }} {{ '0' if loop.last else 'tone%d' % loop.index }} sin({{ n(offset) if loop.first else '0' }} {{ n(amplitude) }} {{ n(tone) }})
 {% endfor %}
 
 * Gear integration, because the trapezoidal rule rings without decay on the
@@ -32,6 +32,14 @@ Vtone{{ loop.index }}  {{ 'VIN' if loop.first else 'tone%d' % (loop.index - 1) }
 * low at time zero, which leaves the switch nodes without a DC path and the
 * operating point singular, so the run starts from uic with every node at 0 V.
 .options method=gear maxord=2
+{% if shunt_ohm %}
+
+* A shunt from every node to ground gives the plates of a plain switched
+* capacitor a DC path while both phases are low. Without it the matrix of a
+* filter with no T-network can go singular in that gap and stop the run on a
+* timestep too small.
+.options rshunt={{ n(shunt_ohm) }}
+{% endif %}
 
 .control
 set num_threads=1

@@ -1,0 +1,242 @@
+# ---------------------------------------------------------------------------
+# test_synth_noise.py  switched-capacitor noise and the noise bound
+# ---------------------------------------------------------------------------
+
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from conftest import DESIGN, spread_variant
+from erisc import design as design_file
+from erisc import synth
+
+# k T at 300.15 K and one unit of 5.77 um x 5.77 um (1.5 fF/um2, 0.04 fF/um)
+KT = 1.380649e-23 * 300.15
+UNIT_F = (1.5 * 5.77 * 5.77 + 0.04 * 4 * 5.77) * 1e-15
+BAND_HZ = 125.0 - 0.1
+FCLK = 8000.0
+
+
+@pytest.fixture(scope="module")
+def built():
+    return synth.synthesise(design_file.load(DESIGN))
+
+
+@pytest.fixture(scope="module")
+def tnetwork_built(tmp_path_factory):
+    path = spread_variant(tmp_path_factory.mktemp("spread6") / "spread6.toml", 6.0, 300.0)
+    return synth.synthesise(design_file.load(path))
+
+
+def _branch(noise, section, name):
+    return next(branch for branch in noise["branches"] if branch["section"] == section and branch["name"] == name)
+
+
+def _config(**values):
+    return SimpleNamespace(**dict(dict(noise_temperature_k=300.15, unit_ff=UNIT_F * 1e15, spread_limit=6.0,
+                                       f0_tolerance_pct=0.25, q_tolerance_pct=1.0, gain_tolerance_pct=1.0), **values))
+
+
+# ---------------------------------------------------------------------------
+# charge model
+# ---------------------------------------------------------------------------
+
+def test_plain_branch_hand(built):
+    # G of section 1 reaches V2 exactly as the input does, with w for the
+    # delay, so its noise referred to the input is white: 2 k T / G per
+    # period, spread over fclk / 2, taken over the band
+    units = built.sections[0].realisation.quantised["G"].units
+    assert units == 5
+    hand = math.sqrt(2 * KT / (5 * UNIT_F) * 2 * BAND_HZ / FCLK) * 1e6
+    assert hand == pytest.approx(31.90, abs=0.01)
+    assert _branch(synth.switched_noise(built), 1, "G")["uvrms"] == pytest.approx(hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("parts, seen", [((3, 5, 2), 2.5), ((5, 3, 2), 2.1), ((2, 2, 2), 4 * 2 / 6 * 2 / 2)])
+def test_tnetwork_seen_capacitance_hand(parts, seen):
+    # Cb (Ca + Cc) / (Ca + Cb + Cc): 5 x 5 / 10, and with Ca and Cb swapped 3 x 7 / 10
+    capacitor = synth.Capacitor("G", tnetwork=parts)
+    assert capacitor.seen() == pytest.approx(seen, rel=1e-12)
+    variance = synth.charge_variance(capacitor, _config())
+    assert variance == pytest.approx(2 * KT * seen * UNIT_F, rel=1e-9)
+
+
+def test_plain_seen_capacitance_is_the_capacitor():
+    assert synth.Capacitor("A", 7).seen() == 7
+    assert synth.charge_variance(synth.Capacitor("A", 7), _config()) == pytest.approx(2 * KT * 7 * UNIT_F, rel=1e-9)
+
+
+def test_tnode_parasitic_hand():
+    # bottom plate of one unit: Metal5 of 6.97 um square at 7.136 aF/um2 and
+    # 27.527 aF/um; 0.52 fF of switch; 30 um of 0.2 um Metal2 at 73.232 aF/um
+    config = SimpleNamespace(unit_w_um=5.77, unit_l_um=5.77, unit_ff=UNIT_F * 1e15, tnode_switch_ff=0.52,
+                             tnode_route_um=30.0)
+    plate = 6.97 * 6.97 * 7.136e-3 + 4 * 6.97 * 27.527e-3
+    assert plate == pytest.approx(1.114126, abs=1e-6)
+    for units, expected in ((2, 4.945212), (4, 7.173464)):
+        assert synth.tnode_parasitic_ff(units, config) == pytest.approx(units * plate + 0.52 + 30 * 0.073232, rel=1e-9)
+        assert synth.tnode_parasitic_ff(units, config) == pytest.approx(expected, abs=1e-5)
+
+
+def test_band_integrals_hand():
+    config = SimpleNamespace(noise_band_hz=[0.1, 125.0])
+    grid = synth.band_grid(config)
+    assert (grid[0], grid[-1]) == pytest.approx((0.1, 125.0))
+    ones = np.ones(len(grid))
+    assert synth._band_integral(ones, grid) == pytest.approx(124.9, rel=1e-3)
+    assert synth._band_integral(ones, grid, flicker=True) == pytest.approx(math.log(1250), rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# noise gains
+# ---------------------------------------------------------------------------
+
+def test_noise_gain_dc_hand(built):
+    # At DC op-amp 1 of section 1 carries V2 = (G U + (C + G) e) / C, so e
+    # reaches the input as (C + G) / G, 2 with C = G. Op-amp 2 sets V1 only.
+    gains = synth.noise_gains(built)
+    quantised = built.sections[0].realisation.quantised
+    assert quantised["C"].units == quantised["G"].units == 5
+    assert gains["s1_i1"]["dc"] == pytest.approx(2.0, rel=1e-9)
+    for name in ("s1_i2", "s2_i2", "s3_i2"):
+        assert gains[name]["dc"] == pytest.approx(0.0, abs=1e-9)
+        assert gains[name]["top"] > 1.0
+        assert gains[name]["white_rms"] > 0.5
+        assert gains[name]["flicker_rms"] > 0.2
+
+
+def test_noise_gain_dc_of_a_tnetwork_hand(tnetwork_built):
+    # C and G of section 1 are T(4,4,5) with 7.173464 fF on the T-node, so
+    # the DC gain is 2 Cs / C_eff with Cs = 4 (4 + c) / (8 + c), C_eff = 16 / (8 + c)
+    quantised = tnetwork_built.sections[0].realisation.quantised
+    assert quantised["C"].tnetwork == quantised["G"].tnetwork == (4, 4, 5)
+    c = 5 + 7.173464 / 50.86255
+    hand = 2 * (4 * (4 + c) / (8 + c)) / (16 / (8 + c))
+    assert hand == pytest.approx(4.5705, abs=1e-4)
+    assert synth.noise_gains(tnetwork_built)["s1_i1"]["dc"] == pytest.approx(hand, rel=1e-6)
+
+
+def test_band_rms_gains_lie_between_dc_and_top(built):
+    for name, gain in synth.noise_gains(built).items():
+        low, high = sorted((gain["dc"], gain["top"]))
+        assert low <= gain["white_rms"] <= high, name
+        assert low <= gain["flicker_rms"] <= high, name
+        # 1/f noise weighs the low end, where every gain is smallest here
+        assert gain["flicker_rms"] <= gain["white_rms"], name
+
+
+# ---------------------------------------------------------------------------
+# estimate and budget
+# ---------------------------------------------------------------------------
+
+def test_estimate_follows_the_exact_figure(built):
+    weights = synth.noise_weights([section.values for section in built.sections], built.config)
+    estimate = sum(synth.estimated_noise(section.realisation.quantised, weights[k], built.config)
+                   for k, section in enumerate(built.sections))
+    exact = (synth.switched_noise(built)["total_uvrms"] * 1e-6) ** 2
+    assert estimate / exact == pytest.approx(1.0, abs=0.05)
+
+
+def test_chosen_assignment_holds_its_budget(built):
+    noise = synth.switched_noise(built)["total_uvrms"]
+    assert noise <= built.config.noise_budget_uvrms
+    assert synth.spread(built.sections[0].realisation.quantised) <= built.config.spread_limit
+    for section in built.sections:
+        assert section.realisation.spread <= built.config.spread_limit + 1e-9
+        assert section.minimised.units <= section.realisation.units
+    minimised = synth.switched_noise(built, "minimised")["total_uvrms"]
+    assert minimised > built.config.noise_budget_uvrms
+
+
+@pytest.mark.parametrize("factor, same", [(1.0001, True), (0.9999, False)])
+def test_budget_just_either_side_of_the_chosen_noise(built, design_copy, factor, same):
+    noise = synth.switched_noise(built)["total_uvrms"]
+    text = design_copy.read_text().replace("noise_budget_uvrms  = 130.0", f"noise_budget_uvrms  = {noise * factor!r}")
+    design_copy.write_text(text)
+    other = synth.synthesise(design_file.load(design_copy))
+    units = sum(section.realisation.units for section in other.sections)
+    chosen = sum(section.realisation.units for section in built.sections)
+    assert (units == chosen) == same
+    assert synth.switched_noise(other)["total_uvrms"] <= noise * factor
+
+
+def _entries(*pairs):
+    return [(units, (noise * 1e-6) ** 2, (f"{units}/{noise}",)) for units, noise in pairs]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_fewest_units_in_either_order(order):
+    entries = _entries((100, 150.0), (120, 129.0), (140, 110.0))[::order]
+    units, _, chosen = synth.choose(entries, 130.0, lambda chosen: float(chosen[0].split("/")[1]) ** 2 * 1e-12)
+    assert (units, chosen) == (120, ("120/129.0",))
+
+
+def test_choose_takes_the_exact_figure_over_the_estimate():
+    # 120 units estimated at 129 uVrms is 131 uVrms exactly, so 140 is taken
+    entries = _entries((100, 150.0), (120, 129.0), (140, 110.0))
+    exact = {"100/150.0": 150.0, "120/129.0": 131.0, "140/110.0": 110.0}
+    units, power, _ = synth.choose(entries, 130.0, lambda chosen: (exact[chosen[0]] * 1e-6) ** 2)
+    assert units == 140
+    assert math.sqrt(power) * 1e6 == pytest.approx(110.0)
+
+
+def test_choose_refuses_a_budget_out_of_reach():
+    entries = _entries((100, 150.0), (140, 110.0))
+    with pytest.raises(synth.SynthError, match=r"noise budget 109 uVrms is not met: the least switched-capacitor "
+                                               r"noise reached is 110.0 uVrms with 140 units"):
+        synth.choose(entries, 109.0, lambda chosen: float(chosen[0].split("/")[1]) ** 2 * 1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_keeps_only_undominated_entries(order):
+    entries = [(100, 5.0), (110, 6.0), (120, 3.0), (100, 4.0), (130, 3.0)][::order]
+    kept = synth.front(entries, lambda entry: entry[0], lambda entry: entry[1])
+    assert kept == [(100, 4.0), (120, 3.0)]
+
+
+def test_combine_adds_units_and_power():
+    first = [SimpleNamespace(units=10, noise_v2=4.0), SimpleNamespace(units=20, noise_v2=1.0)]
+    second = [SimpleNamespace(units=5, noise_v2=2.0), SimpleNamespace(units=8, noise_v2=0.5)]
+    combined = synth.combine([first, second])
+    assert [(units, power) for units, power, _ in combined] == [(15, 6.0), (18, 4.5), (25, 3.0), (28, 1.5)]
+
+
+# ---------------------------------------------------------------------------
+# spread after quantisation and op-amp limits
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("spread, missed", [(5.999, False), (6.0, False), (6.001, True)])
+def test_spread_miss_just_past_the_limit(spread, missed):
+    misses = synth._misses({"f0": 0.0, "q": 0.0, "gain": 0.0, "spread": spread}, _config())
+    assert ("spread" in misses) == missed
+
+
+def test_spread_refusal_names_section_and_spread():
+    candidate = synth.Realisation({}, {}, (2.0, 1.5), {"f0": 0.0, "q": 0.0, "gain": 0.0}, 6.5)
+    error = synth._refusal(3, (1.08, candidate, "spread"), [1.0, 8.0], _config())
+    assert str(error) == ("section 3: spread misses its limit of 6 at every step up to the maximum of 8 units "
+                          "(closest 6.500 with the smallest capacitors at 2/1.5 units)")
+    error = synth._refusal(2, None, [1.0, 8.0], _config())
+    assert str(error) == ("section 2: no capacitor set keeps its drawn capacitors within the spread limit of 6 "
+                          "at any step up to the maximum of 8 units")
+
+
+@pytest.mark.parametrize("key, value, accepted", [
+    ("opamp_load_max_pf", 3.37, True),
+    ("opamp_load_max_pf", 3.36, False),
+    ("opamp_beta_least", 0.539, True),
+    ("opamp_beta_least", 0.541, False),
+])
+def test_opamp_limits_just_either_side(design_copy, key, value, accepted):
+    # s3_i2 drives VOUT with 3.366 pF and s3_i1 has beta 0.5397, in every set of section 3
+    text = design_copy.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(key + " "))
+    design_copy.write_text(text.replace(line, f"{key:<19} = {value!r}"))
+    data = design_file.load(design_copy)
+    if accepted:
+        synth.synthesise(data)
+        return
+    with pytest.raises(synth.SynthError, match=r"section 3: no capacitor set keeps its op-amps within"):
+        synth.synthesise(data)

@@ -40,20 +40,24 @@ realises each pair as a biquad with F damping below the design file's Q
 threshold and E damping above it. The general transfer function of the
 biquad is derived with sympy from its charge equations, and the capacitors
 are matched to it coefficient by coefficient. Every op-amp output is then
-scaled to the peak of the filter output, coupling capacitors below the spread
-limit become T-networks, and the integrating capacitors take the values that
-minimise each integrator group. The smallest capacitor of each group is
-raised step by step until the quantised section holds its pole frequency, Q
-and gain within the design file's tolerances. Past the maximum count the
-command exits non-zero and names the section and the figure. The method is
-described in `doc/synthesis.md`.
+scaled to the peak of the filter output. Coupling capacitors below the
+spread limit become T-networks, and the integrating capacitors take the
+values that minimise each integrator group while every drawn capacitor stays
+within the spread limit of the group's smallest. The smallest capacitor of
+each group runs through steps up to the design file's maximum, and every set
+that holds its pole frequency, Q and gain tolerances and the spread limit is
+kept. Synthesis predicts the kT/C noise of each set, referred to the input
+over the noise band, and picks the fewest units whose noise holds the design
+file's budget with every op-amp inside its load and feedback limits. When no
+set passes, the command exits non-zero and names the section and the figure.
+The method is described in `doc/synthesis.md`.
 
 It writes four files into `build/ecg_lpf/` (or `--out`), which are listed
 below.
 
 | file | contents |
 |------|----------|
-| `synth.json` | sections, capacitors in units, charge coefficients, op-amp loads and feedback factors, totals, figures |
+| `synth.json` | sections, capacitors in units, charge coefficients, op-amp loads, feedback factors and noise gains, kT/C noise per branch, the three assignments and the budget table, figures |
 | `synth.md` | a short report of the same |
 | `fl_filter.spice` | ideal-switch verification netlist of the quantised capacitors, as cap_cmim units |
 | `fl_filter_exact.spice` | the same netlist with the unquantised values, for the coefficient check |
@@ -66,16 +70,17 @@ coefficients of each integrator and the capacitance sum. An excerpt of
 design/ecg_lpf.toml`).
 
 ```
-| section | Q | damping | numerator | D | C | E | G | H | B | A | F | I | units |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.5176 | F | z^-1 | 13 | T 2/2/2 |  | T 2/2/2 |  | 24 | 5 | 5 |  | 59 |
-| 2 | 0.7071 | F | z^-1 | 19 | T 4/4/4 |  | T 4/4/4 |  | 9 | T 4/4/4 | T 4/4/4 |  | 76 |
-| 3 | 1.9319 | E | z^-1 | 10 | T 4/4/4 | 7 | T 4/4/4 |  | 15 | T 4/4/7 |  |  | 71 |
+| section | Q | damping | numerator | D | C | E | G | H | B | A | F | I | units | spread |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.5176 | F | z^-1 | 98 | 5 |  | 5 |  | 43 | 9 | 9 |  | 169 | 19.60 |
+| 2 | 0.7071 | F | z^-1 | 86 | 6 |  | 6 |  | 47 | 7 | 7 |  | 159 | 14.33 |
+| 3 | 1.9319 | E | z^-1 | 34 | 4 | 21 | 4 |  | 25 | 2 |  |  | 90 | 12.50 |
 
-| assignment | units | pF | largest spread |
-|---|---|---|---|
-| minimised | 206 | 10.478 | 6.50 |
-| conventional | 1068 | 54.321 | 10.30 |
+| assignment | units | pF | area (um2) | noise (uVrms) | spread | largest load (pF) | least beta |
+|---|---|---|---|---|---|---|---|
+| noise-bounded | 418 | 21.26 | 48114 | 129.7 | 19.60 | 3.366 | 0.540 |
+| area-minimised | 226 | 11.49 | 29565 | 173.7 | 19.50 | 3.366 | 0.540 |
+| conventional | 1068 | 54.32 | 109107 | 79.3 | 10.30 | 5.668 | 0.585 |
 ```
 
 ## 3. Sign-off

@@ -48,14 +48,26 @@ the 1.7 uA budget, which is stated at tt and is held there.
 | ota_idd_window | ota.idd_ua   | 1.40 to 1.58 uA     | predicted current ± 6 % (DR-10)          |
 
 The feedback network of the testbench comes from `erisc synth` (see
-`doc/synthesis.md`, section 6). It takes the smallest feedback factor over the
-six op-amps, beta_min = 0.4476 of s3_i1, with that op-amp's 0.5086 pF
-integrating capacitor as Cf, and the largest load, 2.617 pF on s3_i2, which
-includes the 2 pF that the VOUT port must drive. Every op-amp is held to both.
-Sections 4 to 9 were worked out and simulated earlier with an assumed
-beta_min of 0.3, Cf = 0.6 pF and a 4 pF load, which are harder than the
-synthesised values. The sign-off figures with the synthesised network are
+`doc/synthesis.md`, section 10). It takes the smallest feedback factor over
+the six op-amps of the noise-bounded assignment, beta_min = 0.5397 of s3_i1,
+with that op-amp's 1.7293 pF integrating capacitor as Cf, and the largest
+load, 3.366 pF on s3_i2, which includes the 2 pF that the VOUT port must
+drive. Every op-amp is held to both. The ota_gbw row keeps 245.8 kHz, the
+110 kHz / beta_min of the earlier T-network assignment (beta_min 0.4476),
+because no row is eased. Sections 4 to 9 were worked out and simulated
+earlier with an assumed beta_min of 0.3, Cf = 0.6 pF and a 4 pF load, which
+are harder than the synthesised values, and synthesis keeps every op-amp
+inside that load and feedback factor (`opamp_load_max_pf`,
+`opamp_beta_least`). The sign-off figures with the synthesised network are
 given in section 2.1.
+
+The op-amp noise seen at the filter input is the op-amp's own input noise
+times its noise gain, which synthesis reports for each op-amp at DC, at
+125 Hz and as band-rms figures over 0.1 to 125 Hz. For the noise-bounded
+assignment the band-rms gain for 1/f noise is 2.07 to 2.33 for the first
+op-amps and 0.56 to 1.15 for the second ones, and for white noise 1.37 to
+3.43 (`doc/synthesis.md`, section 8). The noise row of the op-amp sizer
+divides its share of the budget by these figures.
 
 ### 2.1 Sign-off figures with the synthesised network
 
