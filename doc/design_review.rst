@@ -347,3 +347,92 @@ than 100 transient rows, time columns that differ, beta outside (0, 1],
 frequencies out of order), a read-back of every device size from the
 rendered netlists, a finger width off the 10 nm grid (w = 0.31 um, two
 fingers), and a ``make test`` that names an empty test collection.
+
+5. Review of the landed synthesis
+=================================
+
+The findings DR-29 to DR-38 came from a circuit review of the landed
+synthesis at commit 4fb6f16 and of the repair orders that followed. Their
+state after the noise repair (commit 46fa26e) is given in the last column.
+No limit or row was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - The area-minimised T-networks give about 341 uVrms of kT/C noise
+       referred to the input over 0.1 to 125 Hz.
+     - high
+     - Per-branch kT/C charge model, each branch shaped to the input. A
+       noise budget of the design file picks the assignment. ecg_lpf takes
+       a spread limit of 20 and 130 uVrms (418 units, 129.7 uVrms, against
+       226 units and 173.7 uVrms area-minimised).
+     - ``tests/test_synth_noise.py`` (plain branch against its hand figure,
+       the earlier assignment at 360.1 uVrms), ``tests/test_tnetwork_noise.py``
+       (one T-network and one plain branch against a transient with 4kTR
+       switch noise, within 20 %)
+   * - DR-30
+     - Each first op-amp of the T-network assignment reaches the input with
+       a gain of about 4.
+     - high
+     - Noise gains of every op-amp at DC, 125 Hz and as band-rms figures
+       for white and 1/f noise, in synth.json.
+     - ``tests/test_noise_gain.py`` (six ideal-switch runs, worst -2.4 % at
+       125 Hz), ``tests/test_synth_noise.py`` (the earlier assignment against
+       its ngspice figures within 10 %)
+   * - DR-31
+     - Tones near multiples of fclk alias into the band.
+     - high
+     - Input condition in the datasheet and an alias row of the gain
+       testbench.
+     - open: gain testbench and datasheet
+   * - DR-32, DR-34, DR-35
+     - Synthesis is fragile away from ecg_lpf's clock ratio, and its grid
+       and joint search need bounds.
+     - high
+     - Joint quantiser search, form chosen after the target check, grid test.
+     - open, except the spread limit, which is now held after quantisation
+       with T-network parts counted as drawn or the section is refused
+       (``tests/test_synth.py``, ``tests/test_synth_noise.py``)
+   * - DR-33
+     - The 2 fF T-node figure is optimistic, and quantised levels differ
+       from the scaled ones.
+     - low
+     - T-node estimated from Cb's bottom plate (1.114 fF a unit), the off
+       switch (0.52 fF) and 30 um of Metal2 (2.20 fF), 4.95 fF for two units
+       and 7.17 fF for four. synth.md gives the quantised level of every
+       op-amp output.
+     - ``tests/test_synth_noise.py`` ``test_tnode_parasitic_hand``, the off
+       tgate in ``tests/test_tnetwork_noise.py`` (0.518 fF); extraction open
+   * - DR-36
+     - A noise gain checked at DC passes a zero for the second op-amps.
+     - high
+     - Band-rms gains and the 125 Hz gain checked against ngspice.
+     - ``tests/test_noise_gain.py``
+   * - DR-37
+     - Plain branches break a spread limit of 6, and larger capacitors raise
+       the op-amp loads.
+     - high
+     - The search holds every op-amp within 4 pF and beta 0.3. The chosen
+       set has 3.366 pF and 0.540, and every ota row passes.
+     - ``tests/test_synth_noise.py`` ``test_opamp_limits_just_either_side``,
+       the ota rows of ``signoff run``
+   * - DR-38
+     - A trnoise run of the ideal-switch deck shows 1/1,700 of kT/C.
+     - high
+     - A deck of one branch with 10 MOhm switches, a noise step of 25 ns
+       and 200 periods.
+     - ``tests/test_tnetwork_noise.py``
+
+With the new network the single-pole settling estimate of RP-4 reads 1.4
+times slower than the ota testbench at tt (3.85 us against 2.76 us), outside
+its 0.8 to 1.4 window, because the margin of 78 deg puts the slower
+closed-loop pole near 1.5 fc. The case stays in ``tests/test_ota_hand.py``
+as a listed miss, and ``test_settling_follows_the_two_pole_loop`` holds the
+testbench to the two-pole estimate (ratio 1.07).

@@ -240,3 +240,50 @@ def test_opamp_limits_just_either_side(design_copy, key, value, accepted):
         return
     with pytest.raises(synth.SynthError, match=r"section 3: no capacitor set keeps its op-amps within"):
         synth.synthesise(data)
+
+
+# ---------------------------------------------------------------------------
+# the earlier T-network assignment against its ideal-switch run
+# ---------------------------------------------------------------------------
+
+def _earlier_assignment():
+    # commit 4fb6f16 in units, T a/b/c with 2 fF on each T-node
+    tnode = 2.0 / (UNIT_F * 1e15)
+
+    def capacitors(values):
+        return {name: synth.Capacitor(name, tnetwork=value, tnode=tnode) if isinstance(value, tuple)
+                else synth.Capacitor(name, value) for name, value in values.items()}
+
+    sections = [
+        {"D": 13, "C": (2, 2, 2), "G": (2, 2, 2), "B": 24, "A": 5, "F": 5},
+        {"D": 19, "C": (4, 4, 4), "G": (4, 4, 4), "B": 9, "A": (4, 4, 4), "F": (4, 4, 4)},
+        {"D": 10, "C": (4, 4, 4), "E": 7, "G": (4, 4, 4), "B": 15, "A": (4, 4, 7)},
+    ]
+    realisations = [SimpleNamespace(quantised=capacitors(values)) for values in sections]
+    config = SimpleNamespace(fclk_hz=FCLK, noise_band_hz=[0.1, 125.0], noise_temperature_k=300.15,
+                             unit_ff=UNIT_F * 1e15)
+    return SimpleNamespace(config=config, sections=[SimpleNamespace(index=k) for k in (1, 2, 3)],
+                           realisations=lambda which="quantised": realisations)
+
+
+def test_noise_gains_of_the_earlier_assignment_follow_its_ngspice_run():
+    # VOUT over 1 mV at the + input, over |H(125 Hz)| = 0.718, from an
+    # ideal-switch ngspice run of that netlist, and the same at DC
+    ngspice_top = {"s1_i1": 4.48, "s1_i2": 4.03, "s2_i1": 8.19, "s2_i2": 11.1, "s3_i1": 11.4, "s3_i2": 6.26}
+    ngspice_dc = {"s1_i1": 4.04, "s1_i2": 0.0, "s2_i1": 4.02, "s2_i2": 0.0, "s3_i1": 4.02, "s3_i2": 0.0}
+    gains = synth.noise_gains(_earlier_assignment())
+    for name, top in ngspice_top.items():
+        assert gains[name]["top"] == pytest.approx(top, rel=0.10), name
+        assert gains[name]["dc"] == pytest.approx(ngspice_dc[name], rel=0.01, abs=1e-9), name
+
+
+def test_kt_c_noise_of_the_earlier_assignment():
+    # the T 2/2/2 input branch of section 1: 2 k T Cs / C_eff^2, white, with
+    # C_eff = 4 / (6 + p) and Cs = 2 (4 + p) / (6 + p) units, p = 2 fF in units
+    noise = synth.switched_noise(_earlier_assignment())
+    p = 2.0 / (UNIT_F * 1e15)
+    c_eff, seen = 4 / (6 + p), 2 * (4 + p) / (6 + p)
+    hand = math.sqrt(2 * KT * seen * UNIT_F / (c_eff * UNIT_F) ** 2 * 2 * BAND_HZ / FCLK) * 1e6
+    assert hand == pytest.approx(124.6, abs=0.1)
+    assert _branch(noise, 1, "G")["uvrms"] == pytest.approx(hand, rel=1e-3)
+    assert noise["total_uvrms"] == pytest.approx(360.1, abs=0.5)

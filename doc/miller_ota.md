@@ -72,17 +72,28 @@ divides its share of the budget by these figures.
 ### 2.1 Sign-off figures with the synthesised network
 
 The figures below are the worst corner of each row after RC extraction, from
-`signoff run signoff/ecg_lpf.toml` at commit 6e1c4b4.
+`signoff run signoff/ecg_lpf.toml` at commit 46fa26e, with the network of the
+noise-bounded assignment (beta_min 0.5397, Cf 1.7293 pF, load 3.366 pF). The
+earlier network (beta_min 0.4476, Cf 0.5086 pF, load 2.617 pF) gave the
+figures in the last column, at commit 6e1c4b4.
 
-| row            | worst figure | corner  |
-|----------------|--------------|---------|
-| ota_gain       | 67.39 dB     | ss_hot  |
-| ota_gbw        | 416.5 kHz    | ss_hot  |
-| ota_pm         | 68.35 deg    | ff_hot  |
-| ota_settle     | 4.94 us      | ss_hot  |
-| ota_swing      | 341.5 mV     | ss_hot  |
-| ota_idd        | 1.476 uA     | tt      |
-| ota_idd_window | 1.459 uA     | ss_cold |
+| row            | worst figure | corner  | earlier network |
+|----------------|--------------|---------|-----------------|
+| ota_gain       | 67.39 dB     | ss_hot  | 67.39 dB        |
+| ota_gbw        | 407.9 kHz    | ss_hot  | 416.5 kHz       |
+| ota_pm         | 64.89 deg    | ff_hot  | 68.35 deg       |
+| ota_settle     | 3.32 us      | ss_hot  | 4.94 us         |
+| ota_swing      | 341.7 mV     | ss_hot  | 341.5 mV        |
+| ota_idd        | 1.476 uA     | tt      | 1.476 uA        |
+| ota_idd_window | 1.459 uA     | ss_cold | 1.459 uA        |
+
+The larger load takes 3.5 deg of margin at ff_hot. The settling is faster,
+because the larger feedback factor raises the loop crossover. At tt the
+single-pole estimate ln(1000) / (2 pi fc) now reads 1.4 times slower than
+the testbench (3.85 us against 2.76 us), because the second pole at a margin
+of 78 deg puts the slower closed-loop pole near 1.5 fc. tests/test_ota_hand.py
+keeps that case as a listed miss and holds the testbench to the two-pole
+estimate instead.
 
 VCM is 0.6 V at every corner, including the 1.08 V corners.
 
