@@ -669,6 +669,18 @@ def _refusal(index, worst, steps, config):
     )
 
 
+def _quantise(exact, smallest, reference, config, held_spread):
+    """The rounded set and, when it misses, (score, set, figure) of its worst miss."""
+    quantised = {name: capacitor.rounded(config) for name, capacitor in exact.items()}
+    errors = _errors(effective_values(quantised), reference, config.fclk_hz)
+    candidate = Realisation(exact, quantised, smallest, errors, spread(quantised))
+    misses = _misses(dict(errors, spread=candidate.spread) if held_spread else errors, config)
+    if not misses:
+        return candidate, None
+    figure = max(misses, key=misses.get)
+    return candidate, (misses[figure], candidate, figure)
+
+
 def section_candidates(index, values, config, steps=None):
     """Every quantised capacitor set of one section that holds its tolerances and the spread limit.
 
@@ -687,16 +699,11 @@ def section_candidates(index, values, config, steps=None):
                 break
             exact.update(realised)
         else:
-            quantised = {name: capacitor.rounded(config) for name, capacitor in exact.items()}
-            errors = _errors(effective_values(quantised), reference, config.fclk_hz)
-            candidate = Realisation(exact, quantised, smallest, errors, spread(quantised))
-            misses = _misses(dict(errors, spread=candidate.spread), config)
-            if misses:
-                score = max(misses.values())
-                if worst is None or score < worst[0]:
-                    worst = (score, candidate, max(misses, key=misses.get))
-                continue
-            passing.append(candidate)
+            candidate, miss = _quantise(exact, smallest, reference, config, held_spread=True)
+            if miss is None:
+                passing.append(candidate)
+            elif worst is None or miss[0] < worst[0]:
+                worst = miss
     if not passing:
         raise _refusal(index, worst, steps, config)
     return passing
@@ -713,15 +720,11 @@ def conventional_section(index, values, config, steps):
     worst = None
     for m in steps:
         exact = {name: Capacitor(name, value / least * m) for name, value in values.items()}
-        quantised = {name: capacitor.rounded(config) for name, capacitor in exact.items()}
-        errors = _errors(effective_values(quantised), reference, config.fclk_hz)
-        candidate = Realisation(exact, quantised, (m, m), errors, spread(quantised))
-        misses = _misses(errors, config)
-        if not misses:
+        candidate, miss = _quantise(exact, (m, m), reference, config, held_spread=False)
+        if miss is None:
             return candidate
-        score = max(misses.values())
-        if worst is None or score < worst[0]:
-            worst = (score, candidate, max(misses, key=misses.get))
+        if worst is None or miss[0] < worst[0]:
+            worst = miss
     raise _refusal(index, worst, steps, config)
 
 
@@ -1032,11 +1035,15 @@ def phase_loads(entries, count, config):
     return result
 
 
+def realised_loads(design, realisations):
+    """Load and feedback factor of every op-amp for one realisation a section."""
+    entries = [(section.index, realisation.quantised) for section, realisation in zip(design.sections, realisations)]
+    return phase_loads(entries, len(design.sections), design.config)
+
+
 def opamp_loads(design, which="quantised"):
     """Load capacitance and feedback factor of every op-amp, per phase."""
-    entries = [(section.index, realisation.quantised)
-               for section, realisation in zip(design.sections, design.realisations(which))]
-    return phase_loads(entries, len(design.sections), design.config)
+    return realised_loads(design, design.realisations(which))
 
 
 # ---------------------------------------------------------------------------
@@ -1314,8 +1321,7 @@ def _capacitor_record(capacitor, config):
 def _assignment(design, realisations, noise):
     config = design.config
     units = sum(realisation.units for realisation in realisations)
-    loads = phase_loads([(section.index, realisation.quantised) for section, realisation in zip(design.sections, realisations)],
-                   len(design.sections), config)
+    loads = realised_loads(design, realisations)
     return {
         "units": units,
         "pf": units * config.unit_ff / 1000,

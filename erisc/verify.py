@@ -143,18 +143,22 @@ def render_deck(netlist, out_dir, tones_hz, fclk_hz, settle_periods, record_peri
     return deck
 
 
-def run(deck, timeout_s=RUN_TIMEOUT_S):
-    """ngspice -b on a deck in its own folder; return the log."""
+def run(deck, timeout_s=RUN_TIMEOUT_S, outputs=(SETUP, RECORD)):
+    """ngspice -b on a deck in its own folder; return the log.
+
+    outputs are the files the deck must write. PDK names the kit for a
+    .spiceinit beside a deck that loads the kit's device models.
+    """
     deck = Path(deck)
     if not deck.is_file():
         raise VerifyError(f"{deck}: no such deck")
     folder = deck.parent
 
     # A record left by an earlier run must not pass for this one.
-    for name in (SETUP, RECORD):
+    for name in outputs:
         (folder / name).unlink(missing_ok=True)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=timeout_s)
@@ -170,7 +174,7 @@ def run(deck, timeout_s=RUN_TIMEOUT_S):
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
     if errors:
         raise VerifyError(f"{deck.name}: ngspice reported '{errors[0]}'")
-    for name in (SETUP, RECORD):
+    for name in outputs:
         if not (folder / name).is_file():
             raise VerifyError(f"{deck.name}: ngspice wrote no {name}")
     return log

@@ -5,7 +5,6 @@
 import math
 import os
 import shutil
-import subprocess
 import time
 import tomllib
 from types import SimpleNamespace
@@ -82,27 +81,12 @@ def render(template, folder, **values):
 
 def simulate(deck, outputs):
     """ngspice -b on a deck in its own folder; seconds taken."""
-    folder = deck.parent
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.perf_counter()
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                         capture_output=True, text=True, timeout=TIMEOUT_S)
-    seconds = time.perf_counter() - start
-    log = run.stdout + run.stderr
-    (folder / (deck.stem + ".log")).write_text(log)
-
-    if run.returncode != 0:
-        raise RecordError(f"{deck.name}: ngspice exited with {run.returncode}: {log.strip()[-400:]}")
-    errors = [line.strip() for line in log.splitlines() if verify.ERROR_LINE.search(line)]
-    if errors:
-        raise RecordError(f"{deck.name}: ngspice reported '{errors[0]}'")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise RecordError(f"{deck.name}: ngspice wrote no {name}")
-    return seconds
+    try:
+        verify.run(deck, TIMEOUT_S, outputs)
+    except verify.VerifyError as error:
+        raise RecordError(str(error)) from None
+    return time.perf_counter() - start
 
 
 def agrees(value, reference, tolerance):
@@ -135,16 +119,13 @@ def charges(folder, integrating):
         raise RecordError(f"periods {setup['periods']:g} is not a whole number of at least 2")
 
     table = records.read_table(folder / "tnetwork_noise.dat", 2, error=RecordError)
-    time_s, output = table[:, 0], table[:, 1]
-    records.check_spacing(time_s, setup["step_s"], "tnetwork_noise.dat", RecordError)
-    if time_s[-1] < periods * period * (1 - 1e-6):
-        raise RecordError(f"tnetwork_noise.dat: record ends at period {time_s[-1] / period:.3f}, "
-                          f"the setup says {periods}")
-
-    instants = (np.arange(periods) + setup["sample_phase"]) * period
-    if time_s[0] > instants[0]:
-        raise RecordError("tnetwork_noise.dat: record starts after its first sample")
-    return integrating * np.diff(np.interp(instants, time_s, output))
+    timing = {"fclk_hz": 1 / period, "settle_periods": 0, "record_periods": periods,
+              "sample_phase": setup["sample_phase"], "max_step_s": setup["step_s"]}
+    try:
+        held = verify.samples(table[:, 0], table[:, 1], timing, "tnetwork_noise.dat")
+    except verify.VerifyError as error:
+        raise RecordError(str(error)) from None
+    return integrating * np.diff(held)
 
 
 @pytest.fixture(scope="module")
@@ -287,7 +268,7 @@ def test_record_gives_each_period_charge(held):
 def test_record_one_row_short_is_refused(held):
     path = held / "tnetwork_noise.dat"
     path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
-    with pytest.raises(RecordError, match=r"record ends at period 4\.952, the setup says 5"):
+    with pytest.raises(RecordError, match=r"record is short, it ends at period 4\.952 and the setup says 5"):
         charges(held, 200e-15)
 
 
