@@ -4,9 +4,9 @@ miller_ota testbench: charge-transfer settling, loop gain, swing and supply curr
 * ---------------------------------------------------------------------------
 * rendered by erisc netlist from erisc/templates/benches/ota.sp.j2 and design/ecg_lpf.toml
 
-* Synthesis gives the smallest feedback factor, beta_min = 0.5397 (s3_i1, whose
-* 1.7293 pF integrating capacitor is Cf here), and the largest load,
-* 3.3658 pF (s3_i2, with the 2 pF that VOUT must drive). The op-amp's
+* Synthesis gives the smallest feedback factor, beta_min = 0.5246 (s3_i1, whose
+* 1.6276 pF integrating capacitor is Cf here), and the largest load,
+* 3.4135 pF (s3_i2, with the 2 pF that VOUT must drive). The op-amp's
 * own input capacitance adds to the network below, as it does in the filter.
 * Events fall on half clock periods: EN rises at 1, reset opens at 3, the
 * output steps up by 150 mV at 4 and back at 5, and the run ends at 6.
@@ -21,11 +21,11 @@ Ibias 0 IBIAS dc 1e-07 pwl(0 0 6.25e-05 0 6.25625e-05 1e-07)
 Xdut INP INN OUT IBIAS EN VDD VSS miller_ota
 
 * load and charge-transfer network
-CL    OUT VSS 3.3658e-12
+CL    OUT VSS 3.4135e-12
 Vloop OUT FB  dc 0 ac 1
-Cf    FB  INN 1.7293e-12
-Cs    CS  VS  1.47488751e-12
-Vs    VS  0   dc 0.6 pwl(0 0.6 0.00025 0.6 0.0002500625 0.42412557 0.0003125 0.42412557 0.0003125625 0.6)
+Cf    FB  INN 1.6276e-12
+Cs    CS  VS  1.47495433e-12
+Vs    VS  0   dc 0.6 pwl(0 0.6 0.00025 0.6 0.0002500625 0.434476231 0.0003125 0.434476231 0.0003125625 0.6)
 
 * Rrst closes the loop at beta = 1 (reset) and Rsel connects the sampling
 * capacitor, each 1 Ohm at a control of 1 and 1e15 Ohm at 0. They are
@@ -43,7 +43,7 @@ Rdc   FB  INN 1e15
 
 .control
 set num_threads=1
-echo "beta_min 0.5397" > ota_setup.txt
+echo "beta_min 0.5246" > ota_setup.txt
 echo "vcm 0.6" >> ota_setup.txt
 echo "step_v 0.15" >> ota_setup.txt
 echo "half_period_s 6.25e-05" >> ota_setup.txt

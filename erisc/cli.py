@@ -82,13 +82,13 @@ def main(argv=None):
 
     synthesis = commands.add_parser("synth", help="size the Fleischer-Laker capacitors of a filter")
     synthesis.add_argument("design")
-    synthesis.add_argument("--out", default="build/ecg_lpf")
+    synthesis.add_argument("--out", help="output folder (default: build/<filter name>)")
     synthesis.set_defaults(run=_synth)
 
     render = commands.add_parser("netlist", help="render cell netlists and testbenches")
     render.add_argument("design")
     render.add_argument("--out", default="build/netlist")
-    render.add_argument("--synth", help="synthesis record to read (default: synthesise now)")
+    render.add_argument("--synth", help="synthesis record to read (default: build/<filter name>/synth.json)")
     render.set_defaults(run=_netlist)
 
     layout = commands.add_parser("layout", help="lay out one cell under klayout -zz")

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -101,6 +102,8 @@ def load(path):
 
     # filter
     filt = _table(data["filter"], "filter", FILTER_KEYS)
+    if not isinstance(filt["name"], str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", filt["name"]):
+        raise DesignError(f"filter.name: {filt['name']!r} is not a name of letters, digits and underscores")
     if filt["kit"] not in KNOWN_KITS:
         raise DesignError(f"filter.kit: unknown kit '{filt['kit']}' (known: {', '.join(KNOWN_KITS)})")
     for key in ("vdd", "vcm", "f3db_hz", "fclk_hz"):

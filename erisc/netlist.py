@@ -9,20 +9,7 @@ from pathlib import Path
 import jinja2
 
 from erisc import design as design_file
-from erisc import synth
-
-TEMPLATES = Path(__file__).parent / "templates"
-
-
-def environment():
-    """The jinja2 environment of every erisc template."""
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
+from erisc.templating import TEMPLATES, environment
 
 
 def _um(value):
@@ -62,10 +49,8 @@ def opamp_worst(record):
     }
 
 
-def _synthesis(design, design_path, synth_path):
-    if synth_path is None:
-        return synth.report(synth.synthesise(design), Path(design_path).as_posix())
-    synth_path = Path(synth_path)
+def _synthesis(design, synth_path):
+    synth_path = Path(synth_path or f"build/{design['filter']['name']}/synth.json")
     if not synth_path.is_file():
         raise design_file.DesignError(f"{synth_path}: no synthesis record (run 'erisc synth' first)")
     try:
@@ -77,11 +62,11 @@ def _synthesis(design, design_path, synth_path):
 def render_all(design_path, out_dir, synth_path=None):
     """Render every cell and testbench template; return the written paths.
 
-    The op-amp testbench takes its load and feedback factor from synthesis,
-    read from synth_path or, without one, synthesised here.
+    The op-amp testbench takes its load and feedback factor from the
+    synthesis record, synth_path or else build/<name>/synth.json.
     """
     design = design_file.load(design_path)
-    opamp = opamp_worst(_synthesis(design, design_path, synth_path))
+    opamp = opamp_worst(_synthesis(design, synth_path))
 
     # The ota testbench samples onto Cs = Cf (1 - beta) / beta, at the four
     # digits it prints beta with, so beta_min must stay below 1 there.
@@ -89,7 +74,7 @@ def render_all(design_path, out_dir, synth_path=None):
         raise design_file.DesignError(
             f"synthesis record: beta_min {opamp['beta_min']!r} of {opamp['beta_opamp']} "
             "leaves the ota testbench no sampling capacitor")
-    env = environment()
+    env = environment(TEMPLATES)
     env.filters["um"] = _um
     written = []
     for kind, suffix in (("cells", ".spice"), ("benches", ".sp")):

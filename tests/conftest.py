@@ -2,8 +2,11 @@
 # conftest.py  shared test fixtures
 # ---------------------------------------------------------------------------
 
+import atexit
+import functools
 import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -13,6 +16,17 @@ sys.path.insert(0, str(ROOT))
 
 DESIGN = ROOT / "design" / "ecg_lpf.toml"
 CASES = ROOT / "tests" / "cases"
+
+
+@functools.lru_cache(maxsize=None)
+def synth_record():
+    """synth.json of the design file, written once a session into a folder of its own."""
+    from erisc import synth
+
+    folder = Path(tempfile.mkdtemp(prefix="erisc-synth-"))
+    atexit.register(shutil.rmtree, folder, True)
+    synth.write(DESIGN, folder)
+    return folder / "synth.json"
 
 
 @pytest.fixture

@@ -7,7 +7,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import CASES, DESIGN
+from conftest import CASES, DESIGN, synth_record
 from erisc import cli, netlist
 
 # metal drawing layer, text datatype 25 on the same layer number
@@ -32,7 +32,7 @@ def run_layout(cell, netlist_path, out):
 @pytest.fixture(scope="module")
 def rendered(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    netlist.render_all(DESIGN, folder)
+    netlist.render_all(DESIGN, folder, synth_record())
     return folder / "cells"
 
 

@@ -10,34 +10,34 @@ import tomllib
 
 import pytest
 
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, ROOT, synth_record
 from erisc import design as design_file
 from erisc import netlist
 
 
 def test_render_writes_every_template(tmp_path):
-    written = {path.name for path in netlist.render_all(DESIGN, tmp_path)}
+    written = {path.name for path in netlist.render_all(DESIGN, tmp_path, synth_record())}
     templates = {path.name[:-3] for kind in ("cells", "benches")
                  for path in (ROOT / "erisc" / "templates" / kind).glob("*.j2")}
     assert written == templates
 
 
 def test_header_names_sources_only(tmp_path):
-    for path in netlist.render_all(DESIGN, tmp_path):
+    for path in netlist.render_all(DESIGN, tmp_path, synth_record()):
         text = path.read_text()
         assert "rendered by erisc netlist from erisc/templates/" in text
         assert not re.search(r"\b20\d\d-\d\d-\d\d\b", text)
 
 
 def test_render_is_repeatable(tmp_path):
-    first = {p.name: p.read_text() for p in netlist.render_all(DESIGN, tmp_path / "a")}
-    second = {p.name: p.read_text() for p in netlist.render_all(DESIGN, tmp_path / "b")}
+    first = {p.name: p.read_text() for p in netlist.render_all(DESIGN, tmp_path / "a", synth_record())}
+    second = {p.name: p.read_text() for p in netlist.render_all(DESIGN, tmp_path / "b", synth_record())}
     assert first == second
 
 
 def test_no_multiplier_on_own_subcircuits(tmp_path):
     own = set()
-    rendered = netlist.render_all(DESIGN, tmp_path)
+    rendered = netlist.render_all(DESIGN, tmp_path, synth_record())
     for path in rendered:
         own |= set(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
     for path in rendered:
@@ -66,7 +66,7 @@ def test_ota_bench_takes_synthesis(tmp_path):
 def test_ota_bench_runs_six_half_periods(tmp_path):
     # At 8 kHz a half period is 62.5 us: the fall starts at 312.5 us, and the
     # run and its stated stop time end one half period later, at 375 us.
-    bench = next(path for path in netlist.render_all(DESIGN, tmp_path) if path.name == "ota.sp")
+    bench = next(path for path in netlist.render_all(DESIGN, tmp_path, synth_record()) if path.name == "ota.sp")
     lines = bench.read_text().splitlines()
     assert "tran 6.25e-08 0.000375 0 3.125e-08" in lines
     assert 'echo "half_period_s 6.25e-05" >> ota_setup.txt' in lines
@@ -153,7 +153,7 @@ def test_template_error_is_design_error(template_copy, tmp_path, old, new, messa
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(design_file.DesignError, match=message):
-        netlist.render_all(DESIGN, tmp_path / "out")
+        netlist.render_all(DESIGN, tmp_path / "out", synth_record())
 
 
 def test_undefined_size_through_the_um_filter(template_copy, tmp_path):
@@ -163,7 +163,7 @@ def test_undefined_size_through_the_um_filter(template_copy, tmp_path):
     path.write_text(text.replace("d.MP.w|um", "d.MP.width|um", 1))
     with pytest.raises(design_file.DesignError,
                        match=r"^erisc/templates/cells/tgate.spice.j2: 'dict object' has no attribute 'width'$"):
-        netlist.render_all(DESIGN, tmp_path / "out")
+        netlist.render_all(DESIGN, tmp_path / "out", synth_record())
 
 
 @pytest.mark.parametrize("beta_min, accepted", [(0.99994, True), (0.99995, False), (1.0, False)])
@@ -183,7 +183,7 @@ def test_template_of_unknown_name(template_copy, tmp_path):
     (template_copy / "cells" / "extra.spice.j2").write_text("{{ cells.miller_ota.cc_area }}\n")
     with pytest.raises(design_file.DesignError,
                        match=r"^erisc/templates/cells/extra.spice.j2: 'dict object' has no attribute 'cc_area'$"):
-        netlist.render_all(DESIGN, tmp_path / "out")
+        netlist.render_all(DESIGN, tmp_path / "out", synth_record())
 
 
 # ---------------------------------------------------------------------------
@@ -207,7 +207,7 @@ def _um(text):
 
 def test_sizes_read_back(tmp_path):
     cells = tomllib.loads(DESIGN.read_text())["cell"]
-    netlist.render_all(DESIGN, tmp_path)
+    netlist.render_all(DESIGN, tmp_path, synth_record())
 
     for cell_name in ("miller_ota", "tgate"):
         devices = cells[cell_name]["devices"]
@@ -227,7 +227,7 @@ def test_sizes_read_back(tmp_path):
 
 
 def test_largest_finger_count_read_back(tmp_path):
-    netlist.render_all(DESIGN, tmp_path)
+    netlist.render_all(DESIGN, tmp_path, synth_record())
     sizes = _instances(tmp_path / "cells" / "miller_ota.spice")
     assert (sizes["M7"]["w"], sizes["M7"]["l"], sizes["M7"]["ng"]) == ("7.68u", "8u", "12")
     assert (sizes["M6"]["w"], sizes["M6"]["ng"]) == ("27.2u", "17")

@@ -12,7 +12,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, ROOT, synth_record
 from erisc import design as design_file
 from erisc import netlist
 
@@ -221,7 +221,7 @@ def design():
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota_bench")
-    netlist.render_all(DESIGN, folder / "netlist")
+    netlist.render_all(DESIGN, folder / "netlist", synth_record())
     deck = (folder / "netlist" / "benches" / "ota.sp").read_text()
 
     # The operating point is printed first, in the bench's own beta = 1 state.
@@ -318,9 +318,9 @@ def test_margin_follows_the_second_pole(bench, design):
     check_difference("pm_deg", printed(bench.post, "pm_deg"), hand, MARGIN_TOLERANCE_DEG)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with beta_min 0.54 the transfer loop has a margin of "
+@pytest.mark.xfail(strict=True, reason="listed miss: with beta_min 0.52 the transfer loop has a margin of "
                    "78 deg, its second pole puts the slower closed-loop pole near 1.5 fc, and the "
-                   "one-pole estimate is 1.4 times too slow (bench 2.76 us, hand 3.85 us at tt)")
+                   "one-pole estimate is 1.4 times too slow (bench 2.87 us, hand 3.95 us at tt)")
 def test_settling_follows_the_transfer_crossover(bench):
     hand = hand_settle_us(printed(bench.post, "fc_transfer_khz"))
     check_ratio("settle_us", printed(bench.post, "settle_us"), hand, SETTLE_RATIO_LOW, SETTLE_RATIO_HIGH)

@@ -14,6 +14,8 @@ from scipy import signal
 from conftest import DESIGN, ROOT
 from erisc import design as design_file
 from erisc import synth
+from erisc.synth import filter as synth_filter
+from erisc.synth import quantise
 
 FCLK = 8000.0
 UNIT_FF = 1.5 * 5.77 * 5.77 + 0.04 * 2 * (5.77 + 5.77)
@@ -133,23 +135,23 @@ def _butterworth(edge, order=6):
 
 @pytest.mark.parametrize("edge", [117.5, 132.5])
 def test_edge_finder_hand(edge):
-    f3db, attenuation = synth.edge_and_attenuation(_butterworth(edge), FCLK, 125.0)
+    f3db, attenuation = synth.edge_and_attenuation(_butterworth(edge), FCLK, 125.0, 300.0)
     assert f3db == pytest.approx(edge * (10 ** 0.30103 - 1) ** (1 / 12), abs=1e-3)
     assert attenuation == pytest.approx(10 * math.log10(1 + (300 / edge) ** 12), abs=1e-6)
 
 
 def test_edge_finder_dead_output():
-    assert synth.edge_and_attenuation(lambda f: np.zeros(len(np.atleast_1d(f))), FCLK, 125.0) == (0.0, 0.0)
+    assert synth.edge_and_attenuation(lambda f: np.zeros(len(np.atleast_1d(f))), FCLK, 125.0, 300.0) == (0.0, 0.0)
 
 
 def test_target_check_just_past(built, monkeypatch):
     # an edge 1.26 Hz high and an attenuation just under 44 dB must each fail
-    monkeypatch.setattr(synth, "filter_figures", lambda design, which="quantised": (126.26, 45.0))
+    monkeypatch.setattr(synth_filter, "filter_figures", lambda design, which="quantised": (126.26, 45.0))
     with pytest.raises(synth.SynthError, match="f3db 126.260 Hz is outside 125 \\+- 1.25 Hz"):
         synth.check_target(built)
-    monkeypatch.setattr(synth, "filter_figures", lambda design, which="quantised": (123.76, 45.0))
+    monkeypatch.setattr(synth_filter, "filter_figures", lambda design, which="quantised": (123.76, 45.0))
     synth.check_target(built)
-    monkeypatch.setattr(synth, "filter_figures", lambda design, which="quantised": (125.0, 43.99))
+    monkeypatch.setattr(synth_filter, "filter_figures", lambda design, which="quantised": (125.0, 43.99))
     with pytest.raises(synth.SynthError, match="attenuation at 300 Hz 43.99 dB is below 44 dB"):
         synth.check_target(built)
 
@@ -356,7 +358,7 @@ def test_deviation_against_scipy(built):
     _, realised = signal.sosfreqz(built.sos("quantised"), worN=band, fs=FCLK)
     expected = np.max(np.abs(20 * np.log10(np.abs(realised) / np.abs(ideal))))
     assert record["deviation_db"] == pytest.approx(expected, abs=1e-9)
-    assert record["deviation_db"] == pytest.approx(0.4596, abs=1e-3)
+    assert record["deviation_db"] == pytest.approx(0.3926, abs=1e-3)
 
 
 def test_dc_gain_unity(built):
@@ -371,7 +373,7 @@ def test_dc_gain_unity(built):
 
 @pytest.mark.parametrize("edge, found", [(24.0, False), (26.0, True), (370.0, True), (380.0, False)])
 def test_edge_finder_grid_ends(edge, found):
-    f3db, attenuation = synth.edge_and_attenuation(_butterworth(edge), FCLK, 125.0)
+    f3db, attenuation = synth.edge_and_attenuation(_butterworth(edge), FCLK, 125.0, 300.0)
     if found:
         assert f3db == pytest.approx(edge * (10 ** 0.30103 - 1) ** (1 / 12), abs=1e-3)
     else:
@@ -381,7 +383,7 @@ def test_edge_finder_grid_ends(edge, found):
 def test_quantisation_steps():
     from types import SimpleNamespace
 
-    steps = synth._steps(SimpleNamespace(smallest_units_max=8.0, smallest_units_step=0.25))
+    steps = quantise._steps(SimpleNamespace(smallest_units_max=8.0, smallest_units_step=0.25))
     assert len(steps) == 29
     assert (steps[0], steps[-1]) == (1.0, 8.0)
 

@@ -52,7 +52,7 @@ def test_scnet_response_equals_prediction(written, which):
 
 def test_target_from_netlist(written):
     network = scnet.read(written["quantised"])
-    f3db, attenuation = synth.edge_and_attenuation(lambda f: network.response(f, FCLK), FCLK, 125.0)
+    f3db, attenuation = synth.edge_and_attenuation(lambda f: network.response(f, FCLK), FCLK, 125.0, 300.0)
     assert abs(f3db - 125.0) <= 1.25, f"f3db {f3db:.3f} Hz"
     assert attenuation >= 44.0, f"attenuation at 300 Hz {attenuation:.2f} dB"
 
@@ -66,15 +66,17 @@ def _expected(written):
 
 
 def rounding_window(units):
-    """Smallest and largest coefficient that capacitors within half a unit of these counts can give.
+    """Smallest and largest coefficient that capacitors within one unit of these counts can give.
 
-    The coefficient rises with the series capacitors and falls with the shunt
-    and the integrating capacitor, so the corners of the box bound it.
+    Every capacitor is rounded down or up from a set that gives the ideal
+    coefficient, so that set lies inside this box. The coefficient rises with
+    the series capacitors and falls with the shunt and the integrating
+    capacitor, so the corners of the box bound it.
     """
     fb = units["fb"]
     names = [name for name in ("a", "b", "c") if name in units]
     values = []
-    for signs in itertools.product((-0.5, 0.5), repeat=len(names) + 1):
+    for signs in itertools.product((-1.0, 1.0), repeat=len(names) + 1):
         parts = {name: units[name] + sign for name, sign in zip(names, signs)}
         integrating = fb + signs[-1]
         if "b" in parts:
@@ -114,10 +116,10 @@ def test_coefficient_check_quantised(written):
 
 
 def test_rounding_window_hand():
-    # a plain 5-unit branch on 24 units: 4.5/24.5 to 5.5/23.5
+    # a plain 5-unit branch on 24 units: 4/25 to 6/23
     low, high = rounding_window({"fb": 24, "a": 5})
-    assert low == pytest.approx(4.5 / 24.5)
-    assert high == pytest.approx(5.5 / 23.5)
+    assert low == pytest.approx(4 / 25)
+    assert high == pytest.approx(6 / 23)
 
 
 def test_coefficient_check_just_past():
@@ -126,9 +128,10 @@ def test_coefficient_check_just_past():
     outside = {("v", "s", "nd"): {"ratio": 0.2021, "units": {"fb": 10, "a": 2}}}
     assert coefficient_misses(inside, expected, quantised=False) == []
     assert coefficient_misses(outside, expected, quantised=False)
-    # the window of 2 units on 10 is 1.5/10.5 to 2.5/9.5, so 0.143 is inside and 0.142 outside
-    assert coefficient_misses(inside, {("v", "s", "nd"): 0.143}, quantised=True) == []
-    assert coefficient_misses(inside, {("v", "s", "nd"): 0.142}, quantised=True)
+    # the window of 2 units on 10 is 1/11 to 3/9, so 0.0910 and 0.3333 are inside, 0.0909 and 0.3334 outside
+    for ideal, inside_window in ((0.0910, True), (0.0909, False), (0.3333, True), (0.3334, False)):
+        misses = coefficient_misses(inside, {("v", "s", "nd"): ideal}, quantised=True)
+        assert (misses == []) == inside_window, ideal
 
 
 def test_coefficient_check_missing_branch():
@@ -194,7 +197,7 @@ def halved_cases(written, tmp_path_factory):
         path = folder / f"{name}.spice"
         path.write_text(halved(text, section, letter))
         network = scnet.read(path)
-        f3db, attenuation = synth.edge_and_attenuation(lambda f: network.response(f, FCLK), FCLK, 125.0)
+        f3db, attenuation = synth.edge_and_attenuation(lambda f: network.response(f, FCLK), FCLK, 125.0, 300.0)
         misses = coefficient_misses(network.coefficients(), _expected(written), quantised=True)
         results[name] = (f3db, attenuation, misses)
     return results
@@ -246,6 +249,6 @@ def test_tnetwork_design_holds_its_spread(tnetwork_written):
 
 def test_tnetwork_netlist_target_and_coefficients(tnetwork_written):
     network = scnet.read(tnetwork_written["quantised"])
-    f3db, attenuation = synth.edge_and_attenuation(lambda f: network.response(f, FCLK), FCLK, 125.0)
+    f3db, attenuation = synth.edge_and_attenuation(lambda f: network.response(f, FCLK), FCLK, 125.0, 300.0)
     assert abs(f3db - 125.0) <= 1.25
     assert attenuation >= 44.0

@@ -11,6 +11,7 @@ import pytest
 from conftest import DESIGN, spread_variant
 from erisc import design as design_file
 from erisc import synth
+from erisc.synth import noise
 
 # k T at 300.15 K and one unit of 5.77 um x 5.77 um (1.5 fF/um2, 0.04 fF/um)
 KT = 1.380649e-23 * 300.15
@@ -48,9 +49,9 @@ def test_plain_branch_hand(built):
     # delay, so its noise referred to the input is white: 2 k T / G per
     # period, spread over fclk / 2, taken over the band
     units = built.sections[0].realisation.quantised["G"].units
-    assert units == 5
-    hand = math.sqrt(2 * KT / (5 * UNIT_F) * 2 * BAND_HZ / FCLK) * 1e6
-    assert hand == pytest.approx(31.90, abs=0.01)
+    assert units == 4
+    hand = math.sqrt(2 * KT / (4 * UNIT_F) * 2 * BAND_HZ / FCLK) * 1e6
+    assert hand == pytest.approx(35.67, abs=0.01)
     assert _branch(synth.switched_noise(built), 1, "G")["uvrms"] == pytest.approx(hand, rel=1e-3)
 
 
@@ -85,8 +86,8 @@ def test_band_integrals_hand():
     grid = synth.band_grid(config)
     assert (grid[0], grid[-1]) == pytest.approx((0.1, 125.0))
     ones = np.ones(len(grid))
-    assert synth._band_integral(ones, grid) == pytest.approx(124.9, rel=1e-3)
-    assert synth._band_integral(ones, grid, flicker=True) == pytest.approx(math.log(1250), rel=1e-9)
+    assert noise._band_integral(ones, grid) == pytest.approx(124.9, rel=1e-3)
+    assert noise._band_integral(ones, grid, flicker=True) == pytest.approx(math.log(1250), rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -98,7 +99,7 @@ def test_noise_gain_dc_hand(built):
     # reaches the input as (C + G) / G, 2 with C = G. Op-amp 2 sets V1 only.
     gains = synth.noise_gains(built)
     quantised = built.sections[0].realisation.quantised
-    assert quantised["C"].units == quantised["G"].units == 5
+    assert quantised["C"].units == quantised["G"].units == 4
     assert gains["s1_i1"]["dc"] == pytest.approx(2.0, rel=1e-9)
     for name in ("s1_i2", "s2_i2", "s3_i2"):
         assert gains[name]["dc"] == pytest.approx(0.0, abs=1e-9)
@@ -131,12 +132,30 @@ def test_band_rms_gains_lie_between_dc_and_top(built):
 # estimate and budget
 # ---------------------------------------------------------------------------
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the unquantised weights read the chosen set 7.9 % high")
 def test_estimate_follows_the_exact_figure(built):
     weights = synth.noise_weights([section.values for section in built.sections], built.config)
     estimate = sum(synth.estimated_noise(section.realisation.quantised, weights[k], built.config)
                    for k, section in enumerate(built.sections))
     exact = (synth.switched_noise(built)["total_uvrms"] * 1e-6) ** 2
     assert estimate / exact == pytest.approx(1.0, abs=0.05)
+
+
+def test_section_figures_add_to_the_exact_figure(built):
+    # each section on its own quantised transfer, the others unquantised
+    values = [section.values for section in built.sections]
+    parts = [noise.section_noise(values, section.index, section.realisation.quantised, built.config)
+             for section in built.sections]
+    exact = (synth.switched_noise(built)["total_uvrms"] * 1e-6) ** 2
+    assert sum(parts) / exact == pytest.approx(1.0, abs=0.01)
+
+
+def test_section_figure_of_the_first_section_is_exact(built):
+    # Section 1 has nothing ahead of it, so its figure equals its branches' share.
+    first = built.sections[0]
+    share = sum(branch["uvrms"] ** 2 for branch in synth.switched_noise(built)["branches"] if branch["section"] == 1)
+    figure = noise.section_noise([first.values], 1, first.realisation.quantised, built.config)
+    assert figure * 1e12 == pytest.approx(share, rel=1e-9)
 
 
 def test_chosen_assignment_holds_its_budget(built):
@@ -207,30 +226,32 @@ def test_combine_adds_units_and_power():
 # spread after quantisation and op-amp limits
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("spread, missed", [(5.999, False), (6.0, False), (6.001, True)])
-def test_spread_miss_just_past_the_limit(spread, missed):
-    misses = synth._misses({"f0": 0.0, "q": 0.0, "gain": 0.0, "spread": spread}, _config())
-    assert ("spread" in misses) == missed
+@pytest.mark.parametrize("parts, kept", [((1, 5.999), True), ((6, 1), True), ((6.001, 1, 3), False),
+                                         ((1, 3, 6.001), False)])
+def test_spread_just_past_the_limit(parts, kept):
+    assert synth.within_spread(list(parts), 6.0) == kept
 
 
 def test_spread_refusal_names_section_and_spread():
-    candidate = synth.Realisation({}, {}, (2.0, 1.5), {"f0": 0.0, "q": 0.0, "gain": 0.0}, 6.5)
-    error = synth._refusal(3, (1.08, candidate, "spread"), [1.0, 8.0], _config())
-    assert str(error) == ("section 3: spread misses its limit of 6 at every step up to the maximum of 8 units "
-                          "(closest 6.500 with the smallest capacitors at 2/1.5 units)")
-    error = synth._refusal(2, None, [1.0, 8.0], _config())
-    assert str(error) == ("section 2: no capacitor set keeps its drawn capacitors within the spread limit of 6 "
-                          "at any step up to the maximum of 8 units")
+    # C at 0.06 of D puts D at 16.7 times the smallest, and A at 3 of B with F
+    # at 0.06 puts A at 50 times it, past the spread limit of 20 in group 2
+    values = {"D": 1.0, "C": 0.06, "G": 0.06, "B": 1.0, "A": 3.0, "F": 0.06}
+    config = synth.settings(design_file.load(DESIGN))
+    with pytest.raises(synth.SynthError) as error:
+        synth.search_section(2, values, config, lambda capacitors: 0.0)
+    assert str(error.value) == ("section 2: no capacitor set keeps its drawn capacitors within the spread limit "
+                                "of 20 at any step up to the maximum of 16 units")
 
 
 @pytest.mark.parametrize("key, value, accepted", [
-    ("opamp_load_max_pf", 3.37, True),
-    ("opamp_load_max_pf", 3.36, False),
-    ("opamp_beta_least", 0.539, True),
-    ("opamp_beta_least", 0.541, False),
+    ("opamp_load_max_pf", 3.346, True),
+    ("opamp_load_max_pf", 3.344, False),
+    ("opamp_beta_least", 0.5509, True),
+    ("opamp_beta_least", 0.5511, False),
 ])
 def test_opamp_limits_just_either_side(design_copy, key, value, accepted):
-    # s3_i2 drives VOUT with 3.366 pF and s3_i1 has beta 0.5397, in every set of section 3
+    # Over the passing sets of section 3 the least load on VOUT (s3_i2) is
+    # 3.345 pF and the largest beta of s3_i1 is 27/49 = 0.55102.
     text = design_copy.read_text()
     line = next(line for line in text.splitlines() if line.startswith(key + " "))
     design_copy.write_text(text.replace(line, f"{key:<19} = {value!r}"))

@@ -13,7 +13,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from conftest import CASES, DESIGN
+from conftest import CASES, DESIGN, synth_record
 from erisc import netlist, records, synth, verify
 
 BOLTZMANN   = 1.380649e-23
@@ -319,7 +319,7 @@ def test_garbled_setup_line_is_refused(held):
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    netlist.render_all(DESIGN, folder)
+    netlist.render_all(DESIGN, folder, synth_record())
     return folder / "cells" / "tgate.spice"
 
 

@@ -7,7 +7,7 @@ import difflib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-SOURCE = ROOT / "erisc" / "synth.py"
+SOURCE = ROOT / "erisc" / "synth" / "report.py"
 ANCHOR = "            capacitor = capacitors[name]\n"
 CASES = [(1, "D", "s1_i1"), (1, "B", "s1_i2"), (2, "D", "s2_i1"), (2, "B", "s2_i2"), (3, "D", "s3_i1"), (3, "B", "s3_i2")]
 
@@ -19,7 +19,7 @@ def patch(section, letter, opamp):
     at = before.index(ANCHOR) + 1
     after = before[:at] + [
         f"            if section.index == {section} and name == \"{letter}\":\n",
-        "                capacitor = Capacitor(name, capacitor.units / 2)\n",
+        "                capacitor = type(capacitor)(name, capacitor.units / 2)\n",
     ] + before[at:]
     header = (
         f"Deliberate test bug: the integrating capacitor {letter} of section {section} (op-amp {opamp}) is\n"
@@ -27,7 +27,7 @@ def patch(section, letter, opamp):
         "the full value. The coefficient check of the written netlists must fail.\n"
         "Written by tests/faults/half_integrator_cap_coeff.py.\n\n"
     )
-    diff = difflib.unified_diff(before, after, "a/erisc/synth.py", "b/erisc/synth.py", n=3)
+    diff = difflib.unified_diff(before, after, "a/erisc/synth/report.py", "b/erisc/synth/report.py", n=3)
     return header + "".join(diff)
 
 
