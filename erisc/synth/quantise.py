@@ -207,6 +207,7 @@ def check_ratios(index, values, config):
 # group-1 rows against group-2 rows.
 
 PAIR_BLOCK = 1 << 18
+FIGURES    = ("f0", "q", "gain")
 
 
 @dataclass
@@ -345,7 +346,7 @@ class SectionSearch:
             exact={name: exact[name] for name in order},
             quantised={name: quantised[name] for name in order},
             smallest=(float(self.first.smallest[i]), float(self.second.smallest[j])),
-            errors=dict(zip(("f0", "q", "gain"), (float(value) for value in self.errors[position]))),
+            errors=dict(zip(FIGURES, (float(value) for value in self.errors[position]))),
             spread=float(max(self.first.spread[i], self.second.spread[j])),
             noise_v2=float(self.noise_v2[position]),
         )
@@ -375,22 +376,19 @@ class SectionSearch:
 
 
 def _bounded(first, second, bound, steps, index):
-    """Both groups cut at the last step that keeps the pair count within the bound."""
-    last = None
-    for step in range(len(steps)):
-        count = sum(1 for found in first.found_at if found <= step) * sum(
-            1 for found in second.found_at if found <= step)
-        if count > bound:
-            break
-        last = step
-    if last is None:
-        count = sum(1 for found in first.found_at if found == 0) * sum(
-            1 for found in second.found_at if found == 0)
-        raise SynthError(f"section {index}: the first step gives {count} candidates, above the search bound "
+    """Both groups cut at the last step that keeps the pair count within the bound.
+
+    Rows are appended step by step, so found_at rises and a step's rows end
+    where searchsorted puts it.
+    """
+    ends = [(int(np.searchsorted(first.found_at, step, side="right")),
+             int(np.searchsorted(second.found_at, step, side="right"))) for step in range(len(steps))]
+    one, two = ends[0]
+    if one * two > bound:
+        raise SynthError(f"section {index}: the first step gives {one * two} candidates, above the search bound "
                          f"of {bound}")
-    first = first.rows(0, sum(1 for found in first.found_at if found <= last))
-    second = second.rows(0, sum(1 for found in second.found_at if found <= last))
-    return first, second, steps[last]
+    last = next((step - 1 for step, (one, two) in enumerate(ends) if one * two > bound), len(steps) - 1)
+    return first.rows(0, ends[last][0]), second.rows(0, ends[last][1]), steps[last]
 
 
 def search_section(index, values, config, noise, steps=None):
@@ -410,7 +408,7 @@ def search_section(index, values, config, noise, steps=None):
             f"{config.spread_limit:g} at any step up to the maximum of {steps[-1]:g} units")
     first, second, searched_to = _bounded(first, second, config.search_candidates_max, steps, index)
 
-    limits = np.array([config.f0_tolerance_pct, config.q_tolerance_pct, config.gain_tolerance_pct])
+    limits = np.array([_limits(config)[figure] for figure in FIGURES])
     block = max(1, PAIR_BLOCK // len(second.sets))
     passing, errors_kept, worst = [], [], None
     for start in range(0, len(first.sets), block):
@@ -430,8 +428,8 @@ def search_section(index, values, config, noise, steps=None):
     pairs = np.concatenate(passing)
     if not len(pairs):
         _, i, j, errors = worst
-        figure = ("f0", "q", "gain")[int(np.argmax(np.abs(errors) / limits))]
-        closest = errors[("f0", "q", "gain").index(figure)]
+        position = int(np.argmax(np.abs(errors) / limits))
+        figure, closest = FIGURES[position], errors[position]
         smallest = f"{first.smallest[i]:g}/{second.smallest[j]:g}"
         raise SynthError(
             f"section {index}: {figure} misses its limit of {_limits(config)[figure]:g} % in every one of "
