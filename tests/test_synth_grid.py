@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 import sys
 import tomllib
 
@@ -14,9 +15,9 @@ from conftest import CASES
 from erisc import synth
 
 sys.path.insert(0, str(CASES))
-from synth_grid import case_data   # noqa: E402
+from synth_grid import GridError, case_data, read_grid   # noqa: E402
 
-GRID = tomllib.loads((CASES / "synth_grid.toml").read_text())["case"]
+GRID = read_grid(CASES / "synth_grid.toml")
 IDS = [f"order{case['order']}-ratio{case['ratio']}" for case in GRID]
 SYNTHESISED = [case for case in GRID if case["outcome"] == "synthesised"]
 SYNTHESISED_IDS = [f"order{case['order']}-ratio{case['ratio']}" for case in SYNTHESISED]
@@ -49,6 +50,37 @@ def test_grid_covers_every_even_order_and_ratio():
     for case in GRID:
         assert case["fclk_hz"] == case["ratio"] * 125.0
         assert case["stopband_hz"] == 300.0
+
+
+def test_committed_grid_passes_the_reader():
+    assert len(GRID) == 28
+    assert GRID == tomllib.loads((CASES / "synth_grid.toml").read_text())["case"]
+    assert len(SYNTHESISED) + sum(case["outcome"] == "refused" for case in GRID) == len(GRID)
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("syntax", r"synth_grid_garbled_syntax.toml: not TOML: .*\(at line 5, column \d+\)"),
+    ("no_case", "synth_grid_garbled_no_case.toml: no [[case]] tables"),
+    ("missing", "synth_grid_garbled_missing.toml: case 1 (order 2, ratio 32): missing key 'stopband_db_min'"),
+    ("unknown", "synth_grid_garbled_unknown.toml: case 1 (order 2, ratio 32): unknown key 'unit'"),
+    ("outcome", "synth_grid_garbled_outcome.toml: case 1 (order 2, ratio 32): outcome 'synthesized' is neither "
+                "'synthesised' nor 'refused'"),
+    ("units", "synth_grid_garbled_units.toml: case 1 (order 2, ratio 32): 'units' must be a positive whole number, "
+              "got 57.0"),
+    ("message", "synth_grid_garbled_message.toml: case 1 (order 2, ratio 32): 'message' must be a non-empty string, "
+                "got ''"),
+    ("no_units", "synth_grid_garbled_no_units.toml: case 1 (order 2, ratio 32): synthesised case has no 'units'"),
+    ("no_message", "synth_grid_garbled_no_message.toml: case 1 (order 2, ratio 32): refused case has no 'message'"),
+    ("both", "synth_grid_garbled_both.toml: case 1 (order 2, ratio 32): has both 'units' and 'message'"),
+    ("repeat", "synth_grid_garbled_repeat.toml: case 3 (order 2, ratio 32): repeats case 1"),
+    ("type", "synth_grid_garbled_type.toml: case 1 (order 2, ratio 32): 'fclk_hz' must be a positive number, "
+             "got '4000.0'"),
+])
+def test_garbled_grid_refused(kind, message):
+    pattern = message if kind == "syntax" else re.escape(message)
+    with pytest.raises(GridError) as error:
+        read_grid(CASES / f"synth_grid_garbled_{kind}.toml")
+    assert re.fullmatch(pattern, str(error.value)), str(error.value)
 
 
 def test_stop_band_of_order_six_at_ratio_64_by_hand():

@@ -2,6 +2,7 @@
 # test_synth_noise.py  switched-capacitor noise and the noise bound
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import math
 from types import SimpleNamespace
 
@@ -12,6 +13,7 @@ from conftest import DESIGN, spread_variant
 from erisc import design as design_file
 from erisc import synth
 from erisc.synth import noise
+from erisc.synth.filter import _limits_refusal
 
 # k T at 300.15 K and one unit of 5.77 um x 5.77 um (1.5 fF/um2, 0.04 fF/um)
 KT = 1.380649e-23 * 300.15
@@ -261,6 +263,46 @@ def test_opamp_limits_just_either_side(design_copy, key, value, accepted):
         return
     with pytest.raises(synth.SynthError, match=r"section 3: no capacitor set keeps its op-amps within"):
         synth.synthesise(data)
+
+
+# Two passing sets of section 3 of ecg_lpf, the last of three sections, so
+# s3_i2 drives VOUT. LIGHT has the smaller load on s3_i2, STEEP the larger
+# beta of s3_i1, so the load limit and the beta limit name different sets.
+LIGHT = {"D": 34, "C": 4, "E": 21, "G": 4, "B": 25, "A": 2}
+STEEP = {"D": 27, "C": 3, "E": 16, "G": 3, "B": 107, "A": 9}
+
+
+def test_limits_refusal_figures_by_hand():
+    # s3_i2 in p2: C and E on VOUT, B in series with A, and the port's 2 pF
+    unit_pf = UNIT_F * 1e12
+    assert (4 + 21 + 25 * 2 / 27) * unit_pf + 2.0 == pytest.approx(3.36575, abs=1e-5)
+    assert (3 + 16 + 107 * 9 / 116) * unit_pf + 2.0 == pytest.approx(3.38864, abs=1e-5)
+    assert 25 / 27 == pytest.approx(0.92593, abs=1e-5)
+    # s3_i1: beta D / (D + C + E + G) in p2, load A + D E / (D + E) in p1
+    assert (34 / 63, 27 / 49) == pytest.approx((0.53968, 0.55102), abs=1e-5)
+    assert (9 + 27 * 16 / 43) * unit_pf == pytest.approx(0.96875, abs=1e-5)
+
+
+@pytest.mark.parametrize("limits, sets, message", [
+    # load shares 3.3658 / 3 = 1.122 and 3.3886 / 3 = 1.130
+    ({"opamp_load_max_pf": 3.0}, (LIGHT, STEEP), "3 pF and a feedback factor of 0.3 (closest s3_i2 with 3.3658 pF "
+                                                 "and beta 0.9259)"),
+    ({"opamp_load_max_pf": 3.0}, (STEEP, LIGHT), "3 pF and a feedback factor of 0.3 (closest s3_i2 with 3.3658 pF "
+                                                 "and beta 0.9259)"),
+    # beta shares 0.6 / 0.5397 = 1.112 and 0.6 / 0.5510 = 1.089
+    ({"opamp_beta_least": 0.6}, (LIGHT, STEEP), "4 pF and a feedback factor of 0.6 (closest s3_i1 with 0.9688 pF "
+                                                "and beta 0.5510)"),
+    ({"opamp_beta_least": 0.6}, (STEEP, LIGHT), "4 pF and a feedback factor of 0.6 (closest s3_i1 with 0.9688 pF "
+                                                "and beta 0.5510)"),
+])
+def test_limits_refusal_names_the_closest_in_either_order(limits, sets, message):
+    config = dataclasses.replace(synth.settings(design_file.load(DESIGN)), **limits)
+    realisations = [SimpleNamespace(quantised={name: synth.Capacitor(name, units) for name, units in values.items()})
+                    for values in sets]
+    search = SimpleNamespace(pairs=[(0, 0), (0, 1)], realisation=lambda position: realisations[position])
+    error = _limits_refusal(search, 3, 3, config)
+    assert isinstance(error, synth.SynthError)
+    assert str(error) == "section 3: no capacitor set keeps its op-amps within " + message
 
 
 # ---------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import json
 import math
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from scipy import signal
@@ -24,6 +25,68 @@ STOP_EDGE = 2.4
 STOP_LESS = 1.5
 BUDGET    = 1000.0
 TARGET    = Path(__file__).with_suffix(".toml")
+
+
+KEYS      = ("order", "ratio", "fclk_hz", "stopband_hz", "stopband_db_min", "outcome")
+OUTCOMES  = {"synthesised": "units", "refused": "message"}
+
+
+class GridError(Exception):
+    """A grid file that does not hold the cases the generator writes."""
+
+
+def _number(value, whole):
+    if isinstance(value, bool):
+        return False
+    return isinstance(value, int) if whole else isinstance(value, (int, float))
+
+
+def read_grid(path):
+    """The cases of a grid file, each key and outcome checked."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise GridError(f"{path.name}: not TOML: {error}") from None
+    cases = data.get("case")
+    if not isinstance(cases, list) or not cases or not all(isinstance(case, dict) for case in cases):
+        raise GridError(f"{path.name}: no [[case]] tables")
+    if set(data) != {"case"}:
+        raise GridError(f"{path.name}: unknown top-level keys {sorted(set(data) - {'case'})}")
+    seen = {}
+    for number, case in enumerate(cases, 1):
+        where = f"{path.name}: case {number}"
+        if _number(case.get("order"), True) and _number(case.get("ratio"), True):
+            where += f" (order {case['order']}, ratio {case['ratio']})"
+        # unknown keys first, so a mistyped key is named rather than the one it hides
+        unknown = sorted(set(case) - set(KEYS) - set(OUTCOMES.values()))
+        if unknown:
+            raise GridError(f"{where}: unknown key '{unknown[0]}'")
+        for key in KEYS:
+            if key not in case:
+                raise GridError(f"{where}: missing key '{key}'")
+        for key in KEYS[:-1]:
+            if not _number(case[key], key in ("order", "ratio")) or not 0 < case[key] < math.inf:
+                kind = "a positive whole number" if key in ("order", "ratio") else "a positive number"
+                raise GridError(f"{where}: '{key}' must be {kind}, got {case[key]!r}")
+        outcome = case["outcome"]
+        if outcome not in OUTCOMES:
+            raise GridError(f"{where}: outcome {outcome!r} is neither 'synthesised' nor 'refused'")
+        if all(key in case for key in OUTCOMES.values()):
+            raise GridError(f"{where}: has both 'units' and 'message'")
+        key = OUTCOMES[outcome]
+        if key not in case:
+            raise GridError(f"{where}: {outcome} case has no '{key}'")
+        value = case[key]
+        if key == "units" and not (_number(value, True) and value > 0):
+            raise GridError(f"{where}: 'units' must be a positive whole number, got {value!r}")
+        if key == "message" and not (isinstance(value, str) and value.strip()):
+            raise GridError(f"{where}: 'message' must be a non-empty string, got {value!r}")
+        pair = (case["order"], case["ratio"])
+        if pair in seen:
+            raise GridError(f"{where}: repeats case {seen[pair]}")
+        seen[pair] = number
+    return cases
 
 
 def ideal_attenuation(order, fclk_hz, stop_hz):
