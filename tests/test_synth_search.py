@@ -250,6 +250,25 @@ def test_cheapest_form_that_meets_the_target(tmp_path, monkeypatch):
     assert sum(section.realisation.units for section in design.sections) == design.forms_tried["bilinear"]
 
 
+def test_one_section_built_once(monkeypatch):
+    # An order-2 filter has only the first section, which keeps the z^-1 form.
+    data = design_file.load(DESIGN)
+    data["filter"]["order"] = 2
+    data["synth"].update(stopband_db_min=13.9, noise_budget_uvrms=1000.0)
+    build = synth_filter._build
+    layouts = []
+
+    def counted(targets, dampings, forms, config):
+        layouts.append(list(forms))
+        return build(targets, dampings, forms, config)
+
+    monkeypatch.setattr(synth_filter, "_build", counted)
+    design = synth.synthesise(data)
+    assert layouts == [["z^-1"]]
+    assert design.forms_tried["bilinear"] == "the same sections as the z^-1 form"
+    assert isinstance(design.forms_tried["z^-1"], int)
+
+
 def test_both_forms_refused_name_both(tmp_path):
     path = _edited(tmp_path / "fast.toml", spread_limit=6.0)
     data = design_file.load(path)

@@ -305,8 +305,14 @@ def synthesise(design_data):
     # Each form is held to the target before the cheaper one is taken, because
     # the z^-1 numerator bends the response at low clock ratios.
     chosen = FORMS if config.numerator == "auto" else (config.numerator,)
-    candidates, tried = [], {}
+    candidates, tried, built = [], {}, {}
     for form in chosen:
+        # A one-section filter takes the z^-1 form in both layouts, so it is built once.
+        layout = tuple(layouts[form])
+        if layout in built:
+            tried[form] = f"the same sections as the {built[layout]} form"
+            continue
+        built[layout] = form
         try:
             candidate = _build(targets, dampings, layouts[form], config)
             check_target(candidate)
