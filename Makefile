@@ -53,7 +53,8 @@ test:
 	exit $$status
 
 test-synth:
-	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_synth_netlist.py tests/test_scnet.py tests/test_verify.py
+	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_synth_search.py tests/test_synth_noise.py \
+	  tests/test_synth_netlist.py tests/test_synth_grid.py tests/test_scnet.py tests/test_verify.py
 
 signoff:
 	signoff run $(SIGNOFF)

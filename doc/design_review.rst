@@ -54,8 +54,8 @@ measured at all.
      - partly: the six half_integrator_cap_coeff faults and
        ``tests/test_synth_netlist.py``, which halves each integrating
        capacitor in a copy of the written netlist. Read back by
-       ``erisc.scnet``, s1_i2 gives 124.5 Hz and 43.1 dB and s2_i2 gives
-       122.6 Hz and 41.7 dB, both inside the rows, and are listed as known
+       ``erisc.scnet``, s1_i2 gives 124.3 Hz and 43.2 dB and s2_i2 gives
+       122.9 Hz and 42.0 dB, both inside the rows, and are listed as known
        misses. The specification fault on section 3 stays open until the
        filter has a layout
    * - DR-3
@@ -353,8 +353,9 @@ fingers), and a ``make test`` that names an empty test collection.
 
 The findings DR-29 to DR-38 came from a circuit review of the landed
 synthesis at commit 4fb6f16 and of the repair orders that followed. Their
-state after the noise repair (commit 46fa26e) is given in the last column.
-No limit or row was eased.
+state after the noise repair (commit 46fa26e) and the quantiser repair
+(commits af7c02e and 725340e) is given in the last column. No limit or row
+was eased.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +372,7 @@ No limit or row was eased.
      - high
      - Per-branch kT/C charge model, each branch shaped to the input. A
        noise budget of the design file picks the assignment. ecg_lpf takes
-       a spread limit of 20 and 130 uVrms (418 units, 129.7 uVrms, against
+       a spread limit of 20 and 130 uVrms (393 units, 129.0 uVrms, against
        226 units and 173.7 uVrms area-minimised).
      - ``tests/test_synth_noise.py`` (plain branch against its hand figure,
        the earlier assignment at 360.1 uVrms), ``tests/test_tnetwork_noise.py``
@@ -393,13 +394,28 @@ No limit or row was eased.
        testbench.
      - open: gain testbench and datasheet
    * - DR-32, DR-34, DR-35
-     - Synthesis is fragile away from ecg_lpf's clock ratio, and its grid
-       and joint search need bounds.
+     - Synthesis is fragile away from ecg_lpf's clock ratio. A 12 kHz clock
+       is refused, a 32 kHz clock breaks the spread limit, the z^-1 form is
+       taken before the target check, the stop band is fixed at 300 Hz and
+       44 dB, and a joint rounding search without a bound reaches 3.4e8
+       candidates a section.
      - high
-     - Joint quantiser search, form chosen after the target check, grid test.
-     - open, except the spread limit, which is now held after quantisation
-       with T-network parts counted as drawn or the section is refused
-       (``tests/test_synth.py``, ``tests/test_synth_noise.py``)
+     - Each integrator group searched on its own (rounding of every
+       capacitor and T-network part, the integrating capacitor within a
+       window), the groups of a section paired in arrays under a candidate
+       count of the design file, the form chosen after the target check,
+       the stop band a pair of the design file, ratios past the spread limit
+       or below 1/(S(S+2)) refused with the bound, orders above 8 refused,
+       and a grid of 28 cases (orders 2 to 8, clock ratios 32 to 256) with
+       committed outcomes. ecg_lpf falls from 418 to 393 units at 129.0
+       uVrms.
+     - ``tests/test_synth_grid.py`` (25 synthesised and 3 refused, each
+       held to its committed outcome and its own limits, the grid file read
+       through a checked reader), ``tests/test_synth_search.py`` (ratio
+       bounds, the candidate bound just either side, the form choice, the
+       stop-band keys), ``tests/test_synth_noise.py`` (op-amp limits just
+       either side, the closest op-amp of a refusal in either order); the
+       grid's cost in ``doc/budget.md``
    * - DR-33
      - The 2 fF T-node figure is optimistic, and quantised levels differ
        from the scaled ones.
@@ -420,7 +436,7 @@ No limit or row was eased.
        the op-amp loads.
      - high
      - The search holds every op-amp within 4 pF and beta 0.3. The chosen
-       set has 3.366 pF and 0.540, and every ota row passes.
+       set has 3.414 pF and 0.525, and every ota row passes.
      - ``tests/test_synth_noise.py`` ``test_opamp_limits_just_either_side``,
        the ota rows of ``signoff run``
    * - DR-38
@@ -431,7 +447,7 @@ No limit or row was eased.
      - ``tests/test_tnetwork_noise.py``
 
 With the new network the single-pole settling estimate of RP-4 reads 1.4
-times slower than the ota testbench at tt (3.85 us against 2.76 us), outside
+times slower than the ota testbench at tt (3.95 us against 2.87 us), outside
 its 0.8 to 1.4 window, because the margin of 78 deg puts the slower
 closed-loop pole near 1.5 fc. The case stays in ``tests/test_ota_hand.py``
 as a listed miss, and ``test_settling_follows_the_two_pole_loop`` holds the

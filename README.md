@@ -43,17 +43,22 @@ are matched to it coefficient by coefficient. Every op-amp output is then
 scaled to the peak of the filter output. Coupling capacitors below the
 spread limit become T-networks, and the integrating capacitors take the
 values that minimise each integrator group while every drawn capacitor stays
-within the spread limit of the group's smallest. The smallest capacitor of
-each group runs through steps up to the design file's maximum, and every set
-that holds its pole frequency, Q and gain tolerances and the spread limit is
-kept. Synthesis predicts the kT/C noise of each set, referred to the input
-over the noise band, and picks the fewest units whose noise holds the design
-file's budget with every op-amp inside its load and feedback limits. When no
-set passes, the command exits non-zero and names the section and the figure.
-The method is described in `doc/synthesis.md`.
+within the spread limit of the group's smallest. Each group is quantised on
+its own: its smallest capacitor runs through steps up to the design file's
+maximum, every capacitor is rounded down and up, and the integrating
+capacitor moves within a small window. The groups of a section are then
+paired, up to a candidate count of the design file, and every pair that
+holds its pole frequency, Q and gain tolerances is kept. Synthesis predicts
+the kT/C noise of each pair, referred to the input over the noise band, and
+picks the fewest units whose noise holds the design file's budget, with
+every op-amp inside its load and feedback limits and the response inside
+the filter target (the edge and a stop band given in the design file). Both
+numerator forms are held to that target, and the cheaper one that passes is
+kept. When nothing passes, the command exits non-zero and names the section
+and the figure. The method is described in `doc/synthesis.md`.
 
-It writes four files into `build/ecg_lpf/` (or `--out`), which are listed
-below.
+It writes four files into `build/NAME/`, NAME being the filter's name in the
+design file (or into `--out`), which are listed below.
 
 | file | contents |
 |------|----------|
@@ -72,13 +77,13 @@ design/ecg_lpf.toml`).
 ```
 | section | Q | damping | numerator | D | C | E | G | H | B | A | F | I | units | spread |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.5176 | F | z^-1 | 98 | 5 |  | 5 |  | 43 | 9 | 9 |  | 169 | 19.60 |
+| 1 | 0.5176 | F | z^-1 | 69 | 4 |  | 4 |  | 38 | 7 | 8 |  | 130 | 17.25 |
 | 2 | 0.7071 | F | z^-1 | 86 | 6 |  | 6 |  | 47 | 7 | 7 |  | 159 | 14.33 |
-| 3 | 1.9319 | E | z^-1 | 34 | 4 | 21 | 4 |  | 25 | 2 |  |  | 90 | 12.50 |
+| 3 | 1.9319 | E | z^-1 | 32 | 4 | 21 | 4 |  | 40 | 3 |  |  | 104 | 13.33 |
 
 | assignment | units | pF | area (um2) | noise (uVrms) | spread | largest load (pF) | least beta |
 |---|---|---|---|---|---|---|---|
-| noise-bounded | 418 | 21.26 | 48114 | 129.7 | 19.60 | 3.366 | 0.540 |
+| noise-bounded | 393 | 19.99 | 47790 | 129.0 | 17.25 | 3.414 | 0.525 |
 | area-minimised | 226 | 11.49 | 29565 | 173.7 | 19.50 | 3.366 | 0.540 |
 | conventional | 1068 | 54.32 | 109107 | 79.3 | 10.30 | 5.668 | 0.585 |
 ```

@@ -12,6 +12,7 @@ budget items and their state at this commit are listed below.
 | whole CI run | within 60 min wall and 100 core-minutes | 6.6 min wall and 9.9 core-minutes for the first cells and the synthesis noise checks (`.ci/run` on a clean clone of commit 304bb03; 5.9 min and 8.7 core-minutes at commit 9024005, section 7) |
 | spec stage | about 21,000 periods | 270 core-minutes at 0.77 s a period, so the testbenches of the filter need fewer periods or a cheaper period before they are built |
 | fault stage | about 15 min wall | 2.3 min wall for 9 faults (section 7) |
+| synthesis stage | at most 4,000,000 candidates a section (search_candidates_max), no time bound | 2.2 s wall for ecg_lpf, 73 s wall for the grid test of 28 cases (section 8) |
 
 ## 2. Probe deck
 
@@ -240,7 +241,100 @@ core time, and the kit-rule script 1.2 s and 1.9 s. The spec stage runs the
 two testbenches of the first cells at four corners, and its core time will
 grow with the filter's testbenches as section 6 gives.
 
-## 8. Runs
+## 8. Synthesis stage
+
+The quantiser is bounded by its candidate count and never by time, so its
+cost is given here in seconds and in candidates. Every run below was made at
+commit 491068a, from the project root in the project's virtual environment,
+one at a time, with OMP_NUM_THREADS=1 and OPENBLAS_NUM_THREADS=1. The
+checkout held uncommitted edits of other files, none of them under erisc/,
+design/ or tests/.
+
+`python -m erisc synth design/ecg_lpf.toml --out /tmp/budget-synth` was
+timed as a whole process, one warm-up run and then five counted runs. Its
+figures are listed below.
+
+| figure                 | median | least | most  |
+|------------------------|--------|-------|-------|
+| wall time (s)          | 2.19   | 2.11  | 2.62  |
+| core time (s)          | 2.19   | 2.11  | 2.61  |
+| peak memory (MiB)      | 172    | 172   | 172   |
+
+The search of each section, as synth.json of those runs records it under
+"search", is listed below. No section of ecg_lpf reaches the candidate
+bound, so every search runs to the 16-unit maximum.
+
+| section | candidates | passing | group 1 sets | group 2 sets | searched to (units) |
+|---------|------------|---------|--------------|--------------|---------------------|
+| 1       | 87,314     | 327     | 298          | 293          | 16                  |
+| 2       | 284,664    | 490     | 696          | 409          | 16                  |
+| 3       | 425,160    | 687     | 1,181        | 360          | 16                  |
+
+`python -m pytest -q tests/test_synth_grid.py` was timed in the same way
+with three counted runs, each of which passed 171 tests. Its median wall
+time is 72.9 s (least 71.9 s, most 85.5 s), its median core time 72.9 s and
+its peak memory 331 MiB.
+
+The cost of each grid case was measured in one further run at commit
+84a51b2, a script outside the repository that calls erisc.synth.synthesise
+on the design data of tests/cases/synth_grid.py (case_data) with
+time.process_time around the call. The cases are listed below, with the
+candidates of the section that has the most and the least step that any
+section was searched to. A refusal gives the figure of each form's message.
+The processor time covers both numerator forms and the conventional
+assignment. An order-2 filter is built once, because both forms give the
+same single z^-1 section.
+
+| order | ratio | outcome     | units or refusal figure                                                | processor time (s) | candidates, largest section | least searched to (units) |
+|-------|-------|-------------|------------------------------------------------------------------------|--------------------|-----------------------------|---------------------------|
+| 2     | 32    | synthesised | 57                                                                     | 0.29               | 106,200                     | 16                        |
+| 2     | 48    | synthesised | 77                                                                     | 0.17               | 221,108                     | 16                        |
+| 2     | 64    | synthesised | 59                                                                     | 0.25               | 296,496                     | 16                        |
+| 2     | 96    | synthesised | 50                                                                     | 0.78               | 3,969,245                   | 15                        |
+| 2     | 128   | synthesised | 77                                                                     | 0.68               | 3,899,630                   | 13.5                      |
+| 2     | 192   | synthesised | 39                                                                     | 0.69               | 3,436,832                   | 4.5                       |
+| 2     | 256   | synthesised | 37                                                                     | 0.79               | 3,751,344                   | 4.25                      |
+| 4     | 32    | synthesised | 198                                                                    | 0.57               | 151,905                     | 16                        |
+| 4     | 48    | synthesised | 230                                                                    | 0.65               | 297,126                     | 16                        |
+| 4     | 64    | synthesised | 178                                                                    | 0.45               | 434,749                     | 16                        |
+| 4     | 96    | refused     | s2_i2 at 4.0004 pF (z^-1), I ratio 0.001044 (bilinear)                 | 3.07               |                             |                           |
+| 4     | 128   | synthesised | 136                                                                    | 2.80               | 3,851,100                   | 14                        |
+| 4     | 192   | synthesised | 105                                                                    | 3.38               | 3,905,616                   | 8.25                      |
+| 4     | 256   | synthesised | 111                                                                    | 2.79               | 3,878,654                   | 4.5                       |
+| 6     | 32    | synthesised | 268                                                                    | 0.73               | 133,278                     | 16                        |
+| 6     | 48    | refused     | s3_i2 at 4.8844 pF (z^-1), I ratio 0.004713 (bilinear)                 | 0.47               |                             |                           |
+| 6     | 64    | synthesised | 226                                                                    | 0.71               | 425,160                     | 16                        |
+| 6     | 96    | synthesised | 238                                                                    | 3.67               | 3,864,084                   | 15                        |
+| 6     | 128   | synthesised | 133                                                                    | 6.12               | 3,998,400                   | 13.75                     |
+| 6     | 192   | synthesised | 172                                                                    | 4.68               | 3,851,316                   | 5                         |
+| 6     | 256   | synthesised | 125                                                                    | 3.35               | 3,724,160                   | 4.25                      |
+| 8     | 32    | refused     | gain -1.731 % in 113,022 candidates (z^-1), I ratio 0.01147 (bilinear) | 0.17               |                             |                           |
+| 8     | 48    | synthesised | 222                                                                    | 0.94               | 253,680                     | 16                        |
+| 8     | 64    | synthesised | 208                                                                    | 1.13               | 449,084                     | 16                        |
+| 8     | 96    | synthesised | 258                                                                    | 5.70               | 3,906,136                   | 16                        |
+| 8     | 128   | synthesised | 183                                                                    | 6.08               | 3,985,774                   | 13.25                     |
+| 8     | 192   | synthesised | 219                                                                    | 7.32               | 3,996,681                   | 5                         |
+| 8     | 256   | synthesised | 185                                                                    | 4.98               | 3,977,808                   | 4.25                      |
+
+Every outcome and unit count equals the committed grid. The 28 cases take
+63.4 s of processor time, and no case takes more than 7.4 s. At commit
+491068a, where an order-2 filter was built twice, the same script took
+73.1 s, and the grid test above was timed there. The candidate bound binds, with a section searched
+to less than 16 units, in 14 of the 25 synthesised cases and in 29 of their
+61 sections. It binds at every ratio of 128 and above and at ratio 96 for
+orders 2 and 6. The case of order 8 at ratio 96 reaches 3,906,136
+candidates and still runs to 16 units. An earlier run of the same script at
+commit 725340e gave equal counts and 71.3 s in all, but single cases
+differed by up to a factor of 1.9 between runs of the same code, most of
+all the short ones, so the per-case times rank the cases only roughly.
+
+The whole suite, `python -m pytest -q tests`, was run once under
+/usr/bin/time -v. It passed 1011 tests with 2 expected failures in 338.5 s
+of wall time (5.6 min) and 378.1 s of core time (6.3 core-minutes), with a
+peak of 644 MiB. It runs serially, so the test stage costs about as much
+core time as wall time.
+
+## 9. Runs
 
 The figures of sections 3 to 6 were made at commit 4afaa71 with the probe
 files of this change added, at tt, 27 C and 1.2 V, with ngspice-45 and one

@@ -49,9 +49,9 @@ the 1.7 uA budget, which is stated at tt and is held there.
 
 The feedback network of the testbench comes from `erisc synth` (see
 `doc/synthesis.md`, section 10). It takes the smallest feedback factor over
-the six op-amps of the noise-bounded assignment, beta_min = 0.5397 of s3_i1,
-with that op-amp's 1.7293 pF integrating capacitor as Cf, and the largest
-load, 3.366 pF on s3_i2, which includes the 2 pF that the VOUT port must
+the six op-amps of the noise-bounded assignment, beta_min = 0.5246 of s3_i1,
+with that op-amp's 1.6276 pF integrating capacitor as Cf, and the largest
+load, 3.414 pF on s3_i2, which includes the 2 pF that the VOUT port must
 drive. Every op-amp is held to both. The ota_gbw row keeps 245.8 kHz, the
 110 kHz / beta_min of the earlier T-network assignment (beta_min 0.4476),
 because no row is eased. Sections 4 to 9 were worked out and simulated
@@ -64,33 +64,36 @@ given in section 2.1.
 The op-amp noise seen at the filter input is the op-amp's own input noise
 times its noise gain, which synthesis reports for each op-amp at DC, at
 125 Hz and as band-rms figures over 0.1 to 125 Hz. For the noise-bounded
-assignment the band-rms gain for 1/f noise is 2.07 to 2.33 for the first
-op-amps and 0.56 to 1.15 for the second ones, and for white noise 1.37 to
-3.43 (`doc/synthesis.md`, section 8). The noise row of the op-amp sizer
+assignment the band-rms gain for 1/f noise is 2.06 to 2.33 for the first
+op-amps and 0.55 to 1.15 for the second ones, and for white noise 1.34 to
+3.42 (`doc/synthesis.md`, section 12). The noise row of the op-amp sizer
 divides its share of the budget by these figures.
 
 ### 2.1 Sign-off figures with the synthesised network
 
 The figures below are the worst corner of each row after RC extraction, from
-`signoff run signoff/ecg_lpf.toml` at commit 46fa26e, with the network of the
-noise-bounded assignment (beta_min 0.5397, Cf 1.7293 pF, load 3.366 pF). The
-earlier network (beta_min 0.4476, Cf 0.5086 pF, load 2.617 pF) gave the
-figures in the last column, at commit 6e1c4b4.
+`.ci/run` on a clean clone of commit 725340e (`signoff run
+signoff/ecg_lpf.toml`), with the network of the noise-bounded assignment
+(beta_min 0.5246, Cf 1.6276 pF, load 3.414 pF). The two columns on the right
+are the network of the earlier quantiser (beta_min 0.5397, Cf 1.7293 pF,
+load 3.366 pF, commit 46fa26e) and the T-network assignment before it
+(beta_min 0.4476, Cf 0.5086 pF, load 2.617 pF, commit 6e1c4b4).
 
-| row            | worst figure | corner  | earlier network |
-|----------------|--------------|---------|-----------------|
-| ota_gain       | 67.39 dB     | ss_hot  | 67.39 dB        |
-| ota_gbw        | 407.9 kHz    | ss_hot  | 416.5 kHz       |
-| ota_pm         | 64.89 deg    | ff_hot  | 68.35 deg       |
-| ota_settle     | 3.32 us      | ss_hot  | 4.94 us         |
-| ota_swing      | 341.7 mV     | ss_hot  | 341.5 mV        |
-| ota_idd        | 1.476 uA     | tt      | 1.476 uA        |
-| ota_idd_window | 1.459 uA     | ss_cold | 1.459 uA        |
+| row            | worst figure | corner  | 46fa26e   | 6e1c4b4   |
+|----------------|--------------|---------|-----------|-----------|
+| ota_gain       | 67.39 dB     | ss_hot  | 67.39 dB  | 67.39 dB  |
+| ota_gbw        | 408.7 kHz    | ss_hot  | 407.9 kHz | 416.5 kHz |
+| ota_pm         | 64.68 deg    | ff_hot  | 64.89 deg | 68.35 deg |
+| ota_settle     | 3.48 us      | ss_hot  | 3.32 us   | 4.94 us   |
+| ota_swing      | 341.7 mV     | ss_hot  | 341.7 mV  | 341.5 mV  |
+| ota_idd        | 1.476 uA     | tt      | 1.476 uA  | 1.476 uA  |
+| ota_idd_window | 1.459 uA     | ss_cold | 1.459 uA  | 1.459 uA  |
 
-The larger load takes 3.5 deg of margin at ff_hot. The settling is faster,
-because the larger feedback factor raises the loop crossover. At tt the
+The larger loads take 3.7 deg of margin at ff_hot against the T-network
+assignment. The settling is faster than there, because the larger feedback
+factor raises the loop crossover. At tt the
 single-pole estimate ln(1000) / (2 pi fc) now reads 1.4 times slower than
-the testbench (3.85 us against 2.76 us), because the second pole at a margin
+the testbench (3.95 us against 2.87 us), because the second pole at a margin
 of 78 deg puts the slower closed-loop pole near 1.5 fc. tests/test_ota_hand.py
 keeps that case as a listed miss and holds the testbench to the two-pole
 estimate instead.

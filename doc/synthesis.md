@@ -58,15 +58,18 @@ numerator is matched in one of two forms. The z^-1 form takes only G and
 gives AG w^2, so the section has no zeros. The bilinear form takes H and I,
 gives zeros at z = -1, and inverts. It needs an input that holds through
 p2, so the first section, which sees the continuous filter input, always
-keeps the z^-1 form. Synthesis tries both and keeps the one with fewer units.
-For ecg_lpf the bilinear form is refused, because I is a quarter of C and
-unswitched, so it cannot be a T-network, and section 2 then holds no set of
-capacitors within the spread limit.
+keeps the z^-1 form. Synthesis builds the filter in both forms, holds each
+to the filter target of section 5, and keeps the form with fewer units among
+those that pass. The form is chosen after the target check because the z^-1
+numerator bends the response at low clock ratios. For ecg_lpf the bilinear
+form is refused, because I of section 2 needs 0.0026 of its integrating
+capacitor and an unswitched branch cannot be a T-network, so it stays below
+the 1/20 that the spread limit allows.
 
 The z^-1 form moves the response from the bilinear Butterworth by
 1/cos^2(pi f / fclk) per section, which is 0.06 dB at 125 Hz and 0.37 dB at
 300 Hz for three sections. That moves the edge by about 0.3 Hz and is inside
-the target check of section 7.
+the target check of section 5.
 
 ## 3. Dynamic-range scaling
 
@@ -105,6 +108,19 @@ is empty has no realisation at that m. Unswitched branches are never
 T-networks, because the T-node would have no DC path. The T-node is switched
 to ground in p1, which changes no charge and gives it a defined level.
 
+Before the search a section is refused when one of its ratios cannot be
+drawn at all. The three cases are listed below, each refused with the ratio
+and the bound.
+
+| ratio to the integrating capacitor | refused when |
+|---|---|
+| any branch | above S |
+| unswitched branch (E, I) | below 1/S |
+| switched branch | below 1/(S(S + 2)), 1/440 for S = 20 |
+
+The T-node parasitic would reach a little below 1/(S(S + 2)), but no design
+is allowed to lean on an estimate.
+
 The conventional assignment is sized for comparison only. It has equal
 integrating capacitors (D = B), equal coupling capacitors (A = C), no
 T-networks and one scale for the whole section, and it is quantised to the
@@ -115,31 +131,70 @@ limit.
 
 Every capacitor is rounded to whole units of a cap_cmim of 5.77 um x 5.77 um,
 which is 50.86 fF from the model's area term (1.5 fF/um2) and perimeter term
-(0.04 fF/um). The smallest capacitor of each group runs from one unit in
-steps of a quarter unit up to the maximum, and every pair of steps is
-realised and rounded. A set passes when its quantised pole frequency, Q and
-DC gain hold the tolerances below and no group's drawn capacitors spread
-further than the spread limit. The area-minimised assignment is the passing
-set with the fewest units in each section. The noise-bounded assignment is
-chosen from all passing sets (section 9). With no passing set, `erisc synth`
-exits non-zero and names the section, the figure and the closest value it
-reached.
+(0.04 fF/um). The transfer function depends on each integrator group only
+through its ratios to the group's integrating capacitor, so each group is
+searched on its own and the two groups of a section are paired afterwards.
+
+The search of one group runs in three steps.
+1. The smallest capacitor m runs from one unit in steps of a quarter unit
+   up to the maximum, and each step gives the analytic set of section 4.
+2. Around each analytic set, every capacitor and every T-network part is
+   rounded down and up. The integrating capacitor then also takes every
+   whole value within integrating_window_units of its rounded analytic
+   value, and the other capacitors are rounded down and up from their
+   ratios to that value. The shunt of a T-network is found again from its
+   rounded series parts.
+3. Sets seen before and sets whose drawn capacitors, T-network parts
+   included, spread further than the spread limit are dropped.
+
+Every group-1 set is then paired with every group-2 set of the section, and
+the pole frequency, Q and DC gain of all pairs are computed as arrays. A
+pair passes when all three hold the section tolerances. The number of pairs
+is bounded by search_candidates_max. The steps of m are taken in rising
+order, and the search stops at the last step whose pair count stays within
+the bound, so a bound that binds leaves the larger steps unsearched and never
+cuts a step in half. A section whose first step alone exceeds the bound is
+refused. The bound is a count, so the result does not depend on the speed
+of the machine.
+
+A section with no passing pair is refused with the figure that came
+closest, the number of candidates and the largest step searched. The
+area-minimised assignment is the passing pair with the fewest units in each
+section, and the noise-bounded assignment is chosen from all passing pairs
+(section 9). The chosen sections must then meet the filter target together.
+When they miss it, the section tolerances are cut to a half and then to a
+quarter and the choice is made again. The settings of ecg_lpf are listed
+below.
 
 | setting | value | design file key |
 |---|---|---|
 | spread limit | 20 | spread_limit |
 | step of the smallest capacitor | 0.25 units | smallest_units_step |
 | maximum of the smallest capacitor | 16 units | smallest_units_max |
+| window of the integrating capacitor | ± 1 unit | integrating_window_units |
+| pairs searched per section | at most 4,000,000 | search_candidates_max |
 | pole frequency of a section | ± 0.25 % | f0_tolerance_pct |
 | Q of a section | ± 1 % | q_tolerance_pct |
 | DC gain of a section | ± 1 % | gain_tolerance_pct |
 | filter edge | 125 Hz ± 1 % | f3db_tolerance_pct |
-| attenuation at 300 Hz | at least 44 dB | atten_300_db_min |
+| stop band | at least 44 dB below the DC gain at 300 Hz | stopband_hz, stopband_db_min |
 | load on VOUT | 2 pF | vout_load_pf |
 
-The edge and attenuation limits are the target check. They leave part of the
+The edge and stop-band limits are the filter target. They leave part of the
 specification's window (117.5 to 132.5 Hz, 40 dB) to the transistors, the
-parasitics and mismatch.
+parasitics and mismatch. The stop band is a pair of the design file, so a
+filter with another edge is held to its own. Orders above 8 are refused,
+because the grid of section 14 stops there.
+
+The search counts of ecg_lpf are listed below (`python3 -m erisc synth
+design/ecg_lpf.toml`, commit 491068a, the search entry of synth.json). The
+bound does not bind, so every step up to 16 units is searched.
+
+| section | group-1 sets | group-2 sets | pairs | passing pairs |
+|---|---|---|---|---|
+| 1 | 298  | 293 | 87,314  | 327 |
+| 2 | 696  | 409 | 284,664 | 490 |
+| 3 | 1181 | 360 | 425,160 | 687 |
 
 ## 6. T-node parasitic
 
@@ -212,21 +267,25 @@ weighted by 1/f).
 
 ## 9. Noise bound and the choice for ecg_lpf
 
-Synthesis estimates the noise of every passing set of a section from the
+Synthesis estimates the noise of every passing pair of a section from the
 charge transfers of the unquantised section, scaled by its integrating
-capacitors. It keeps for each section the sets that no other set beats on
-both units and noise, whose op-amps stay within the design file's load and
-feedback limits (opamp_load_max_pf = 4 pF and opamp_beta_least = 0.3, the
-network that the present op-amp was checked with). These fronts are combined
-section by section, and the combination with the fewest units whose exact
-noise holds noise_budget_uvrms is chosen. A budget that no combination meets
-is refused with the least noise reached.
+capacitors. The estimate lies a few per cent either side of the quantised
+figure, so every pair within 10 % of the front on that estimate is worked
+out again on its own quantised transfer, and the front is taken on that
+figure. Only pairs whose op-amps stay within the design file's load and
+feedback limits take part (opamp_load_max_pf = 4 pF and opamp_beta_least =
+0.3, the network that the present op-amp was checked with). When no pair
+of a section does, the section is refused with the op-amp that came
+closest. The fronts are combined section by section, and the combination
+with the fewest units whose exact noise holds noise_budget_uvrms and whose
+response meets the filter target is chosen. A budget that no combination
+meets is refused with the least noise reached.
 
 The three assignments of ecg_lpf are listed below.
 
 | assignment | units | pF | area (um2) | noise (uVrms) | spread | largest load (pF) | least beta |
 |---|---|---|---|---|---|---|---|
-| noise-bounded, 130 uVrms | 418 | 21.26 | 48114 | 129.7 | 19.60 | 3.366 | 0.540 |
+| noise-bounded, 130 uVrms | 393 | 19.99 | 47790 | 129.0 | 17.25 | 3.414 | 0.525 |
 | area-minimised | 226 | 11.49 | 29565 | 173.7 | 19.50 | 3.366 | 0.540 |
 | conventional | 1068 | 54.32 | 109107 | 79.3 | 10.30 | 5.668 | 0.585 |
 
@@ -240,37 +299,38 @@ The noise-bounded choice at other budgets is listed below.
 
 | budget (uVrms) | units | pF | area (um2) | noise (uVrms) | largest load (pF) |
 |---|---|---|---|---|---|
-| 200 | 226 | 11.49 | 29565 | 173.7 | 3.366 |
-| 150 | 299 | 15.21 | 37017 | 149.6 | 3.366 |
-| 130 | 418 | 21.26 | 48114 | 129.7 | 3.366 |
-| 120 | 552 | 28.08 | 61317 | 119.7 | 3.366 |
-| 100 | 1043 | 53.05 | 108297 | 100.0 | 3.931 |
+| 200 | 226 | 11.49 | 29565  | 173.7 | 3.366 |
+| 150 | 299 | 15.21 | 37179  | 148.4 | 3.414 |
+| 130 | 393 | 19.99 | 47790  | 129.0 | 3.414 |
+| 120 | 483 | 24.57 | 52650  | 119.7 | 3.461 |
+| 100 | 988 | 50.25 | 104652 | 99.9  | 3.838 |
 
 The spread limit decides how much the T-networks cost in noise. The table
-below compares ecg_lpf at three limits, each run with the same design file
-and only spread_limit (and, where 130 uVrms is out of reach, the budget)
-changed.
+below compares ecg_lpf at three limits. Each run used a copy of the design
+file with only spread_limit, noise_budget_uvrms (300 uVrms, and 1 uVrms for
+the least noise that the refusal names) and noise_budgets_uvrms
+(300 and 200 uVrms) changed, with `python3 -m erisc synth` at commit 491068a.
 
-| spread limit | area-minimised units | its noise (uVrms) | units for 200 uVrms | least noise within 16 units a step (uVrms) |
-|---|---|---|---|---|
-| 6 | 238 | 341.2 | 652 | 185.7 |
-| 10 | 290 | 278.5 | 415 | 146.6 |
-| 20 | 226 | 173.7 | 226 | 98.2 |
+| spread limit | area-minimised units | its noise (uVrms) | units for 200 uVrms | least noise reached (uVrms) | its units |
+|---|---|---|---|---|---|
+| 6  | 137 | 567.6 | not met | 210.0 | 605  |
+| 10 | 182 | 354.3 | 302     | 141.5 | 765  |
+| 20 | 226 | 173.7 | 226     | 98.1  | 1129 |
 
 ecg_lpf takes a spread limit of 20 and a budget of 130 uVrms, for three
 reasons.
 1. At a limit of 6 the T-networks raise each first op-amp's noise gain to
-   about 4.6 at DC and the kT/C noise to 341 uVrms, and no set within the
-   16-unit maximum comes below 186 uVrms. At 20 every branch of ecg_lpf is
-   plain, the largest ratio in a group is 19.6, and the area-minimised set
-   is already the smallest of the three.
+   about 4.6 at DC, the area-minimised set gives 568 uVrms, and no set
+   within the 16-unit maximum comes below 210 uVrms. At 20 every branch of
+   ecg_lpf is plain, and the area-minimised set has the least noise of the
+   three limits.
 2. 130 uVrms lies at the knee of the budget table. From 174 to 130 uVrms
-   each uVrms costs about 4 units, from 130 to 120 about 13, and from 120
+   each uVrms costs about 4 units, from 130 to 120 about 10, and from 120
    to 100 about 25.
 3. The capacitor arrays then take about 48,000 um2, a third of the 0.15 mm2
    block, and every op-amp stays inside the 4 pF and beta 0.3 of the present
-   op-amp. The load of s3_i2 (VOUT) is the one that binds, through E of
-   section 3, so section 3 stays at its smallest set.
+   op-amp. The largest load is 3.414 pF on s3_i2 (VOUT), and the least
+   feedback factor 0.525 of s3_i1.
 
 The op-amps add their own noise on top (section 8), so the filter's total
 will lie above 130 uVrms. The noise row of the specification is a stretch
@@ -315,6 +375,7 @@ see a wrongly sized capacitor.
 | kT/C charge of one T-network against a transient of that branch alone | see below | test_tnetwork_noise.py |
 | noise gain of every op-amp at 125 Hz and DC against an ideal-switch ngspice run | 10 % | test_noise_gain.py, and for the earlier T-network assignment test_synth_noise.py |
 | T-node parasitic against the sum of the kit figures of section 6 | 1e-5 fF | test_tnode_parasitic_hand |
+| every case of the grid of section 14 against its committed outcome and its own limits | exact outcome, target, spread, tolerances | test_synth_grid.py |
 
 The ideal-switch deck writes its clock, tones, amplitude, period counts,
 sample phase and largest step into a setup file beside the record. The
@@ -336,34 +397,44 @@ synthesise a copy of the design file at a spread limit of 6 and a budget of
 
 ## 12. Results for ecg_lpf
 
-The figures in this section come from commit 46fa26e, `python3 -m erisc synth
-design/ecg_lpf.toml` and `python -m pytest -q tests/test_verify.py
-tests/test_noise_gain.py`. The capacitors of each section are listed below in
-units.
+The figures in this section come from commit 491068a, `python3 -m erisc synth
+design/ecg_lpf.toml` and `python -m pytest -q -s tests/test_verify.py
+tests/test_noise_gain.py tests/test_tnetwork_noise.py`. The capacitors of
+each section are listed below in units, with those of the earlier quantiser
+(commit 46fa26e), which rounded one analytic set a step, beside them.
 
-| section | Q | damping | D | C | E | G | B | A | F | units | spread |
-|---------|--------|---|----|---|----|---|----|---|---|-----|-------|
-| 1       | 0.5176 | F | 98 | 5 |    | 5 | 43 | 9 | 9 | 169 | 19.60 |
-| 2       | 0.7071 | F | 86 | 6 |    | 6 | 47 | 7 | 7 | 159 | 14.33 |
-| 3       | 1.9319 | E | 34 | 4 | 21 | 4 | 25 | 2 |   | 90  | 12.50 |
+| section | Q | damping | D | C | E | G | B | A | F | units | spread | units at 46fa26e |
+|---------|--------|---|----|---|----|---|----|---|---|-----|-------|-----|
+| 1       | 0.5176 | F | 69 | 4 |    | 4 | 38 | 7 | 8 | 130 | 17.25 | 169 |
+| 2       | 0.7071 | F | 86 | 6 |    | 6 | 47 | 7 | 7 | 159 | 14.33 | 159 |
+| 3       | 1.9319 | E | 32 | 4 | 21 | 4 | 40 | 3 |   | 104 | 13.33 | 90  |
+
+The whole filter falls from 418 to 393 units at about the same noise
+(129.7 to 129.0 uVrms). The earlier quantiser rounded one analytic set a
+step, so A and F of section 1, both 7.75 units there, always rounded
+together. The present search also reaches pairs such as 7 and 8 units, and
+section 1 drops to 130 units, while the budget is then met with a larger
+section 3. The largest load rises from
+3.366 to 3.414 pF and the least feedback factor falls from 0.540 to 0.525,
+both inside the op-amp limits.
 
 The quantised sections hold their figures as listed below, in percent of
 the ideal section.
 
 | section | f0 | Q | DC gain |
 |---------|---------|---------|---------|
-| 1       | +0.190  | +0.126  | -0.181  |
+| 1       | +0.163  | -0.428  | -0.181  |
 | 2       | +0.209  | +0.210  | 0.000   |
-| 3       | +0.102  | +0.248  | +0.181  |
+| 3       | -0.099  | +0.450  | +0.181  |
 
 The filter figures are listed below.
 
 | figure | value |
 |--------|-------|
-| f3db, quantised (unquantised) | 125.75 Hz (125.30 Hz) |
-| attenuation at 300 Hz, quantised (unquantised) | 45.37 dB (45.46 dB) |
-| largest deviation from the ideal Butterworth, 0 to 300 Hz | 0.460 dB (0.362 dB unquantised) |
-| kT/C noise referred to the input, 0.1 to 125 Hz | 129.7 uVrms |
+| f3db, quantised (unquantised) | 125.50 Hz (125.30 Hz) |
+| attenuation at 300 Hz, quantised (unquantised) | 45.43 dB (45.46 dB) |
+| largest deviation from the ideal Butterworth, 0 to 300 Hz | 0.393 dB (0.362 dB unquantised) |
+| kT/C noise referred to the input, 0.1 to 125 Hz | 129.0 uVrms |
 
 The ideal-switch ngspice run (640 periods of settling, a coherent record of
 1600 periods, 0.1 V per tone, a 1e14 Ohm shunt from every node to ground)
@@ -371,11 +442,11 @@ gave the deviations below from the prediction.
 
 | tone | ngspice | prediction | deviation |
 |------|---------|------------|-----------|
-| 20 Hz | +0.0040 dB | +0.0040 dB | -0.00004 dB |
-| 100 Hz | -0.1940 dB | -0.1939 dB | -0.00008 dB |
-| 125 Hz | -2.8536 dB | -2.8535 dB | -0.00013 dB |
-| 150 Hz | -9.7783 dB | -9.7782 dB | -0.00014 dB |
-| 300 Hz | -45.3660 dB | -45.3659 dB | -0.00009 dB |
+| 20 Hz  | +0.0004 dB  | +0.0004 dB  | -0.00004 dB |
+| 100 Hz | -0.2146 dB  | -0.2145 dB  | -0.00008 dB |
+| 125 Hz | -2.9041 dB  | -2.9040 dB  | -0.00013 dB |
+| 150 Hz | -9.8660 dB  | -9.8659 dB  | -0.00014 dB |
+| 300 Hz | -45.4330 dB | -45.4329 dB | -0.00009 dB |
 
 The shunt gives the plates of a plain switched capacitor a DC path while
 both phases are low. Without it the run of this design, which has no
@@ -386,9 +457,9 @@ input over 0.1 to 125 Hz.
 
 | section | C | G | A | F |
 |---|---|---|---|---|
-| 1 | 31.9 | 31.9 | 26.4 | 26.4 |
-| 2 | 38.7 | 38.7 | 34.3 | 34.3 |
-| 3 | 54.2 | 54.2 | 46.7 | |
+| 1 | 35.7 | 35.7 | 26.4 | 28.2 |
+| 2 | 38.9 | 38.9 | 34.5 | 34.5 |
+| 3 | 54.4 | 54.4 | 36.0 | |
 
 The op-amp loads, feedback factors, quantised output levels and noise gains
 are listed below. The noise gains at 125 Hz are set beside the ideal-switch
@@ -396,21 +467,26 @@ ngspice run of test_noise_gain.py.
 
 | op-amp | output | load (pF) | beta_min | level | noise gain, DC | 125 Hz | 125 Hz, ngspice | white, band rms | 1/f, band rms |
 |---|---|---|---|---|---|---|---|---|---|
-| s1_i1 | s1_v1 | 0.462 | 0.907 | 0.995 | 2.000 | 2.842 | 2.775 | 2.316 | 2.070 |
-| s1_i2 | s1_v2 | 0.645 | 0.852 | 0.995 | 0.000 | 3.994 | 4.019 | 2.274 | 1.039 |
-| s2_i1 | s2_v1 | 0.536 | 0.878 | 0.995 | 2.000 | 4.805 | 4.698 | 2.986 | 2.228 |
-| s2_i2 | s2_v2 | 0.620 | 0.885 | 0.995 | 0.000 | 5.773 | 5.818 | 2.663 | 1.147 |
-| s3_i1 | s3_v1 | 0.796 | 0.540 | 0.988 | 2.000 | 6.658 | 6.511 | 3.433 | 2.330 |
-| s3_i2 | VOUT  | 3.366 | 0.926 | 1.000 | 0.000 | 3.648 | 3.646 | 1.365 | 0.561 |
+| s1_i1 | s1_v1 | 0.365 | 0.896 | 1.140 | 2.000 | 2.683 | 2.620 | 2.251 | 2.055 |
+| s1_i2 | s1_v2 | 0.512 | 0.868 | 0.998 | 0.000 | 3.781 | 3.807 | 2.150 | 0.981 |
+| s2_i1 | s2_v1 | 0.536 | 0.878 | 0.998 | 2.000 | 4.833 | 4.725 | 2.998 | 2.231 |
+| s2_i2 | s2_v2 | 0.620 | 0.885 | 0.998 | 0.000 | 5.806 | 5.852 | 2.677 | 1.153 |
+| s3_i1 | s3_v1 | 0.797 | 0.525 | 1.053 | 2.000 | 6.620 | 6.476 | 3.424 | 2.328 |
+| s3_i2 | VOUT  | 3.414 | 0.930 | 1.000 | 0.000 | 3.592 | 3.590 | 1.337 | 0.549 |
 
 The ngspice run drives each op-amp's non-inverting input with 1 mV at
 125 Hz on a 1 mV offset (640 periods of settling and 640 recorded) and
 divides the output by the filter's own gain. The largest deviation is
--2.4 % (s1_i1), and the DC gains agree within 0.02 %. Synthesis holds the
+-2.3 % (s1_i1), and the DC gains agree within 0.02 %. Synthesis holds the
 source over a whole period, while the run drives a continuous sine. A
 source held in ngspice from mid-period reproduced synthesis within 0.01 %
-(a single run outside the tests), so the 2 % is that difference and not the
-model.
+(a single run outside the tests at commit 46fa26e), so the 2 % is that
+difference and not the model.
+
+The quantised level of s1_v1 is 1.140 of the output, because the search
+holds f0, Q and gain but not the levels. At the thd testbench's 300 mV
+peak-to-peak input s1_v1 then swings about 171 mV around VCM, inside the
+op-amp's swing target of 300 mV.
 
 The same model on the earlier T-network assignment (206 units, spread
 limit 6, 2 fF on each T-node) gives 4.56, 4.00, 8.32, 11.08, 11.51 and 6.27
@@ -438,17 +514,60 @@ Each integrating capacitor was halved in a copy of the quantised netlist and
 read back by erisc.scnet (tests/test_synth_netlist.py). The coefficient
 check catches all six. Two cases stay inside the specification's f3db and
 atten_300 rows, and are listed in `signoff/pending` as known misses.
+Section 3 has no F, so its denominator is symmetric in D and B, and halving
+either gives the same response.
 
 | capacitor | op-amp | f3db | attenuation at 300 Hz | inside the rows |
 |-----------|--------|-----------|---------|-----|
-| D of section 1 | s1_i1 | 146.95 Hz | 38.40 dB | no |
-| B of section 1 | s1_i2 | 124.53 Hz | 43.03 dB | yes |
-| D of section 2 | s2_i1 | 146.31 Hz | 38.08 dB | no |
-| B of section 2 | s2_i2 | 123.20 Hz | 41.94 dB | yes |
-| D of section 3 | s3_i1 | 93.56 Hz  | 38.32 dB | no |
-| B of section 3 | s3_i2 | 92.15 Hz  | 37.93 dB | no |
+| D of section 1 | s1_i1 | 147.01 Hz | 38.32 dB | no |
+| B of section 1 | s1_i2 | 124.34 Hz | 43.16 dB | yes |
+| D of section 2 | s2_i1 | 145.97 Hz | 38.15 dB | no |
+| B of section 2 | s2_i2 | 122.92 Hz | 42.01 dB | yes |
+| D of section 3 | s3_i1 | 93.08 Hz  | 38.39 dB | no |
+| B of section 3 | s3_i2 | 93.08 Hz  | 38.39 dB | no |
 
-## 14. Limitations
+## 14. Grid of orders and clock ratios
+
+Synthesis is tested away from ecg_lpf on a grid of every even order from 2
+to 8 against clock ratios fclk/f3db of 32, 48, 64, 96, 128, 192 and 256,
+with the edge at 125 Hz. Each case is the ecg_lpf design file with its
+order, clock and stop band changed and a noise budget of 1000 uVrms. Its
+stop band lies at 2.4 times the edge (300 Hz), 1.5 dB inside the ideal
+Butterworth attenuation there, so every case has a stop band of its own.
+tests/cases/synth_grid.py writes the cases and their outcomes to
+tests/cases/synth_grid.toml, and tests/test_synth_grid.py holds every
+outcome (units or the exact refusal), and every synthesised case to its
+edge, stop band, spread limit and section tolerances and to a minimised
+total below the conventional one. Its target poles are held to
+scipy.signal.butter's within 1e-9.
+
+The outcomes are listed below in units of the noise-bounded assignment
+(commit 491068a).
+
+| order | 32 | 48 | 64 | 96 | 128 | 192 | 256 |
+|---|---|---|---|---|---|---|---|
+| 2 | 57      | 77      | 59  | 50      | 77  | 39  | 37  |
+| 4 | 198     | 230     | 178 | refused | 136 | 105 | 111 |
+| 6 | 268     | refused | 226 | 238     | 133 | 172 | 125 |
+| 8 | refused | 222     | 208 | 258     | 183 | 219 | 185 |
+
+The three refusals, each in the z^-1 form, are listed below. In the
+bilinear form every case of the grid is refused, because the unswitched I of
+section 2 falls below 1/20 of its integrating capacitor.
+
+| order | ratio | refused on |
+|---|---|---|
+| 4 | 96 | no set of section 2 keeps s2_i2 within 4 pF (closest 4.0004 pF) |
+| 6 | 48 | no set of section 3 keeps s3_i2 within 4 pF (closest 4.8844 pF) |
+| 8 | 32 | gain of section 1 misses 1 % in all 113,022 candidates (closest -1.731 %) |
+
+The candidate bound binds in 14 of the 25 synthesised cases, at every ratio
+of 128 and above and at ratio 96 for orders 2 and 6. There a group's ratios
+spread further, each step yields more sets, and the search stops at a
+smallest capacitor of 4.25 to 15 units. The processor time of each case is
+given in the simulation budget note (doc/budget.md), section 8.
+
+## 15. Limitations
 
 - The T-node parasitic and the drawn area are estimates from the kit's
   extraction figures and an assumed pitch. They must be replaced by the
@@ -456,12 +575,22 @@ atten_300 rows, and are listed in `signoff/pending` as known misses.
 - The noise model takes ideal op-amps and switches that settle fully in
   each phase. Op-amp noise folded from above fclk/2, and the noise of the
   op-amp during the transfer, are not in the kT/C figure.
-- The noise search estimates each set from the unquantised section and
-  checks only the chosen combination exactly, so a combination near the
-  budget can be passed over for a larger one.
-- Each group's smallest capacitor is the only variable of the search, so
-  section 3 has few passing sets, and its first group cannot grow without
-  taking s3_i2 past 4 pF through E.
+- The search ranks by an estimate weighted by the unquantised section,
+  which reads the chosen ecg_lpf set 7.9 % above its exact figure. Pairs
+  within 10 % of the front are worked out again on their quantised
+  transfer, so a pair whose estimate errs by more than that can still be
+  passed over. The case is kept in tests/test_synth_noise.py as a listed
+  miss.
+- The search varies the smallest capacitor, the rounding and the
+  integrating capacitor of each group, but not the free coefficients in
+  which the conventional set differs (equal integrating capacitors). Where
+  that set would be smaller at the same noise, the search does not find it
+  (DR-42).
+- No search limit holds the op-amp output levels, so a quantised level can
+  rise above the output's (1.140 for s1_v1).
+- Where the candidate bound binds, the larger steps of the smallest
+  capacitor are not searched, so a cheaper or quieter set there is not
+  seen.
 - The feedback factors leave out the op-amp input capacitance and the
   routing on the virtual grounds, so the real factors are lower.
 - Section tolerances are shares chosen for the target check. They are not
