@@ -590,7 +590,9 @@ given in the simulation budget note (doc/budget.md), section 8.
   rise above the output's (1.140 for s1_v1).
 - Where the candidate bound binds, the larger steps of the smallest
   capacitor are not searched, so a cheaper or quieter set there is not
-  seen.
+  seen. ecg_lpf with only its clock raised to 32 kHz is refused on its
+  130 uVrms budget for that reason (the least noise reached is 258.9 uVrms
+  with 488 units), while 12 kHz and 4 kHz meet it with 846 and 439 units.
 - The feedback factors leave out the op-amp input capacitance and the
   routing on the virtual grounds, so the real factors are lower.
 - Section tolerances are shares chosen for the target check. They are not
