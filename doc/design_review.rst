@@ -415,7 +415,10 @@ was eased.
        bounds, the candidate bound just either side, the form choice, the
        stop-band keys), ``tests/test_synth_noise.py`` (op-amp limits just
        either side, the closest op-amp of a refusal in either order); the
-       grid's cost in ``doc/budget.md``
+       grid's cost in ``doc/budget.md``. Where the candidate bound binds, a
+       quieter set beyond it is not searched, so ecg_lpf with only its clock
+       raised to 32 kHz is refused on its 130 uVrms budget (258.9 uVrms
+       reached, ``doc/synthesis.md`` section 15)
    * - DR-33
      - The 2 fF T-node figure is optimistic, and quantised levels differ
        from the scaled ones.
