@@ -54,7 +54,7 @@ test:
 
 test-synth:
 	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_synth_search.py tests/test_synth_noise.py \
-	  tests/test_synth_netlist.py tests/test_synth_grid.py tests/test_scnet.py tests/test_verify.py
+	  tests/test_synth_netlist.py tests/test_synth_grid.py tests/test_synth_area.py tests/test_scnet.py tests/test_verify.py
 
 signoff:
 	signoff run $(SIGNOFF)

@@ -2,6 +2,7 @@
 # test_synth.py  synthesis against scipy, hand figures and its own refusals
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import json
 import math
 import subprocess
@@ -154,6 +155,115 @@ def test_target_check_just_past(built, monkeypatch):
     monkeypatch.setattr(synth_filter, "filter_figures", lambda design, which="quantised": (125.0, 43.99))
     with pytest.raises(synth.SynthError, match="attenuation at 300 Hz 43.99 dB is below 44 dB"):
         synth.check_target(built)
+
+
+@pytest.mark.parametrize("f3db, message", [
+    (123.74, "f3db 123.740 Hz is outside 125 \\+- 1.25 Hz"),
+    (123.76, None),
+    (126.24, None),
+    (126.26, "f3db 126.260 Hz is outside 125 \\+- 1.25 Hz"),
+    # a figure that is not a number must fail, not pass every comparison
+    (float("nan"), "f3db nan Hz is outside 125 \\+- 1.25 Hz"),
+])
+def test_target_edge_just_past_on_either_side(built, monkeypatch, f3db, message):
+    monkeypatch.setattr(synth_filter, "filter_figures", lambda design, which="quantised": (f3db, 45.0))
+    if message is None:
+        synth.check_target(built)
+        return
+    with pytest.raises(synth.SynthError, match=message):
+        synth.check_target(built)
+
+
+def test_target_attenuation_not_a_number_fails(built, monkeypatch):
+    monkeypatch.setattr(synth_filter, "filter_figures", lambda design, which="quantised": (125.0, float("nan")))
+    with pytest.raises(synth.SynthError, match="attenuation at 300 Hz nan dB is below 44 dB"):
+        synth.check_target(built)
+
+
+def _retargeted(built, **changes):
+    return synth.Design(dataclasses.replace(built.config, **changes), built.sections, built.output_peak)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+@pytest.mark.parametrize("factor, passes", [(0.9999, False), (1.0001, True)])
+def test_target_edge_of_the_response_just_either_side(built, side, factor, passes):
+    # The quantised ecg_lpf response, its edge 0.5 Hz below (low) or above
+    # (high) the design file's edge, against a tolerance of 0.5 Hz x factor.
+    f3db, _ = synth.filter_figures(built)
+    nominal = f3db + 0.5 if side == "low" else f3db - 0.5
+    design = _retargeted(built, f3db_hz=nominal, f3db_tolerance_pct=100 * 0.5 * factor / nominal)
+    assert synth.filter_figures(design)[0] == pytest.approx(f3db, abs=1e-9)
+    if passes:
+        synth.check_target(design)
+        return
+    with pytest.raises(synth.SynthError, match=f"f3db {f3db:.3f} Hz is outside {nominal:g} "):
+        synth.check_target(design)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("nan", "synth.f3db_tolerance_pct: expected a finite number, got nan"),
+    ('"1 %"', "synth.f3db_tolerance_pct: expected a positive number, got '1 %'"),
+    ("-1.0", "synth.f3db_tolerance_pct: expected a positive number, got -1.0"),
+])
+def test_edge_tolerance_garbled_refused(design_copy, value, message):
+    _edit(design_copy, "f3db_tolerance_pct  = 1.0", f"f3db_tolerance_pct  = {value}")
+    with pytest.raises(synth.SynthError, match=message):
+        synth.settings(design_file.load(design_copy))
+
+
+# ---------------------------------------------------------------------------
+# stop band relative to the DC gain
+# ---------------------------------------------------------------------------
+
+def _input_branch_scaled(built, units):
+    """ecg_lpf with G of section 1 at other units; with H, I and J absent its numerator is A G w^2."""
+    first = built.sections[0].realisation
+    assert first.quantised["G"].units == 4
+    quantised = dict(first.quantised, G=synth.Capacitor("G", units))
+    return built.with_realisations([dataclasses.replace(first, quantised=quantised)]
+                                   + [section.realisation for section in built.sections[1:]])
+
+
+@pytest.mark.parametrize("units, gain", [(8, 2.0), (2, 0.5)])
+def test_attenuation_of_a_scaled_design_equals_the_unscaled(built, units, gain):
+    scaled = _input_branch_scaled(built, units)
+    dc = abs(built.response([0.0])[0])
+    assert abs(scaled.response([0.0])[0]) == pytest.approx(gain * dc, rel=1e-12)
+    f3db, attenuation = synth.filter_figures(built)
+    assert synth.filter_figures(scaled) == pytest.approx((f3db, attenuation), abs=1e-9)
+
+    # the stop-band limit just either side of the unscaled attenuation (45.43 dB)
+    synth.check_target(synth.Design(dataclasses.replace(built.config, stopband_db_min=attenuation - 0.01),
+                                    scaled.sections, built.output_peak))
+    with pytest.raises(synth.SynthError, match="attenuation at 300 Hz"):
+        synth.check_target(synth.Design(dataclasses.replace(built.config, stopband_db_min=attenuation + 0.01),
+                                        scaled.sections, built.output_peak))
+
+
+@pytest.mark.parametrize("factor", [2.5, 0.1, -1.0])
+def test_edge_and_attenuation_do_not_follow_a_gain_factor(built, factor):
+    unscaled = synth.filter_figures(built)
+    scaled = synth.edge_and_attenuation(lambda f: factor * built.response(f), FCLK, 125.0, 300.0)
+    assert scaled == pytest.approx(unscaled, abs=1e-9)
+
+
+def test_attenuation_of_a_hand_section():
+    # One z^-1 section, D 32, C 4, E 21, G 8, B 40, A 3: N(w) = A G w^2 and
+    # P(w) = D B + (A C + A E - 2 B D) w + (B D - A E) w^2, so the DC gain is
+    # A G / (A C) = G / C = 2, and the attenuation is taken below that.
+    D, C, E, G, B, A = 32.0, 4.0, 21.0, 8.0, 40.0, 3.0
+    w = np.exp(-2j * math.pi * 300.0 / FCLK)
+    at_stop = abs(A * G * w ** 2 / (D * B + (A * C + A * E - 2 * B * D) * w + (B * D - A * E) * w ** 2))
+    hand = 20 * math.log10((G / C) / at_stop)
+
+    values = {"D": D, "C": C, "E": E, "G": G, "B": B, "A": A}
+    response = lambda f: synth.section_response(values, f, FCLK)
+    assert abs(response(np.array([0.0]))[0]) == pytest.approx(2.0, rel=1e-12)
+    f3db, attenuation = synth.edge_and_attenuation(response, FCLK, 125.0, 300.0)
+    assert attenuation == pytest.approx(hand, abs=1e-9)
+    # the same section at unit DC gain (G = C) gives the same figures
+    unit = lambda f: synth.section_response(dict(values, G=C), f, FCLK)
+    assert synth.edge_and_attenuation(unit, FCLK, 125.0, 300.0) == pytest.approx((f3db, attenuation), abs=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -322,6 +432,41 @@ def test_opamp_loads_damping_tnetwork_hand():
     assert second["beta"] == pytest.approx((9 + across) / (9 + across + 3 + shunt), rel=1e-9)
     assert second["load_pf"] == pytest.approx(
         (2 + shunt + (9 + across) * (3 + shunt) / (9 + across + 3 + shunt)) * 0.05 + 2, rel=1e-9)
+
+
+def test_opamp_loads_unequal_tnetwork_parts_hand():
+    # Ca and Cb unequal, so the wrong series pair gives another figure. Units
+    # of 50 fF, one unit on each T-node (so c' = Cc + 1): D 10, C T(2,6,3),
+    # G 2, B 12, A T(6,2,3), F T(3,1,2), one section, so s1_i2 drives VOUT.
+    loads = _hand_loads({"D": 10, "C": (2, 6, 3), "G": 2, "B": 12, "A": (6, 2, 3), "F": (3, 1, 2)},
+                        tnode_units=1.0)
+    first, second = loads["s1_i1"]["phases"], loads["s1_i2"]["phases"]
+
+    # s1_i1, p1: A samples s1_v1 with its T-node grounded, so Ca alone,
+    # 6 x 0.05 = 0.3 pF (Cb would give 0.1 pF); nothing on the virtual ground
+    assert first["p1"]["load_pf"] == pytest.approx(0.3, rel=1e-9)
+    assert first["p1"]["beta"] == pytest.approx(1.0, rel=1e-9)
+    # s1_i1, p2: C seen from the virtual ground is Cb in series with Ca + c',
+    # 6 x 6 / 12 = 3, plus G 2, so beta 10 / 15 = 0.6666667 (Ca in series with
+    # Cb + c' would give 2 x 10 / 12 = 1.667 and beta 0.7317); load
+    # 10 x 5 / 15 = 3.333 units = 0.1666667 pF
+    assert first["p2"]["beta"] == pytest.approx(0.6666667, rel=1e-6)
+    assert first["p2"]["load_pf"] == pytest.approx(0.1666667, rel=1e-6)
+    assert loads["s1_i1"]["load_pf"] == pytest.approx(0.3, rel=1e-9)
+
+    # s1_i2, p2: feedback B + F across, 12 + 3 x 1 / 7 = 87/7 = 12.428571;
+    # on the virtual ground A as Cb in series with Ca + c', 2 x 10 / 12 = 5/3,
+    # and F's shunt there, Cb c' / 7 = 3/7, so 44/21 = 2.095238; on VOUT C as
+    # Ca in series with Cb + c', 2 x 10 / 12 = 5/3, and F's shunt there,
+    # Ca c' / 7 = 9/7, so 62/21 = 2.952381
+    # beta = (87/7) / (87/7 + 44/21) = 261/305 = 0.8557377
+    # load = 62/21 + (87/7)(44/21) / (87/7 + 44/21) = 30394/6405 = 4.745355 units,
+    # x 0.05 pF + 2 pF of the port = 2.2372678 pF
+    assert second["p2"]["beta"] == pytest.approx(0.8557377, rel=1e-6)
+    assert second["p2"]["load_pf"] == pytest.approx(2.2372678, rel=1e-7)
+    # s1_i2, p1: nothing samples VOUT and nothing dumps on its virtual ground
+    assert second["p1"]["load_pf"] == pytest.approx(2.0, rel=1e-9)
+    assert loads["s1_i2"]["beta_min"] == pytest.approx(0.8557377, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------

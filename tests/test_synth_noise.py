@@ -210,6 +210,103 @@ def test_choose_refuses_a_budget_out_of_reach():
         synth.choose(entries, 109.0, lambda chosen: float(chosen[0].split("/")[1]) ** 2 * 1e-12)
 
 
+# Entries of (units, estimate, exact) in uVrms. The estimate is what the front
+# carries and the exact figure what exact(chosen) works out. The margin is on
+# the power, so an estimate of 130 x sqrt(1.1) = 136.34 uVrms is its edge for a
+# budget of 130 uVrms.
+
+def _figures(*rows):
+    entries = [(units, (estimate * 1e-6) ** 2, (units,)) for units, estimate, _ in rows]
+    exact = {units: (figure * 1e-6) ** 2 for units, _, figure in rows}
+    worked = []
+
+    def exact_of(chosen):
+        worked.append(chosen[0])
+        return exact[chosen[0]]
+
+    return entries, exact_of, worked
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_works_out_an_estimate_above_the_budget_inside_the_margin(order):
+    # 120 units: estimated at 131 uVrms, above the 130 budget but inside the
+    # margin ((131/130)^2 = 1.015), and 129.5 uVrms exactly, so it is chosen
+    # before the 140 units that the estimate alone would pick
+    entries, exact_of, worked = _figures((100, 150.0, 150.0), (120, 131.0, 129.5), (140, 110.0, 110.0))
+    units, power, chosen = synth.choose(entries[::order], 130.0, exact_of)
+    assert (units, chosen) == (120, (120,))
+    assert math.sqrt(power) * 1e6 == pytest.approx(129.5, rel=1e-12)
+    assert 120 in worked
+
+
+@pytest.mark.parametrize("factor, chosen", [(1 - 1e-6, 120), (1 + 1e-6, 140)])
+def test_choose_margin_just_either_side(factor, chosen):
+    # the estimate of 120 units just inside and just past 1.1 times the budget's power
+    estimate = 130.0 * math.sqrt(noise.ESTIMATE_MARGIN * factor)
+    assert noise.ESTIMATE_MARGIN == 1.1
+    entries, exact_of, worked = _figures((100, 150.0, 150.0), (120, estimate, 129.5), (140, 110.0, 110.0))
+    assert synth.choose(entries, 130.0, exact_of)[0] == chosen
+    assert (120 in worked) == (chosen == 120)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rows, message", [
+    # both inside the margin and both over the budget exactly; the least exact
+    # figure is the cheaper entry in the first case and the dearer in the
+    # second, and in the first the estimates rank the other way
+    (((100, 129.5, 132.0), (120, 129.0, 134.0)), "132.0 uVrms with 100 units"),
+    (((100, 129.5, 134.0), (120, 129.0, 132.0)), "132.0 uVrms with 120 units"),
+])
+def test_choose_refusal_names_the_least_exact_noise_in_either_order(order, rows, message):
+    entries, exact_of, worked = _figures(*rows)
+    with pytest.raises(synth.SynthError) as error:
+        synth.choose(entries[::order], 130.0, exact_of)
+    assert str(error.value) == "noise budget 130 uVrms is not met: the least switched-capacitor noise reached is " \
+                               + message
+    assert sorted(worked) == [100, 120]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rows, message", [
+    # nothing within the margin of a 100 uVrms budget; 120 and 140 units lie
+    # within the margin of the least estimate (139 x sqrt(1.1) = 145.8), 100 units past it
+    (((100, 150.0, 151.0), (120, 140.0, 138.5), (140, 139.0, 141.2)), "138.5 uVrms with 120 units"),
+    (((100, 150.0, 151.0), (120, 140.0, 141.2), (140, 139.0, 138.5)), "138.5 uVrms with 140 units"),
+])
+def test_choose_refusal_out_of_the_margin_names_an_exact_figure(order, rows, message):
+    # Before, the refusal named the least estimate (139.0 uVrms with 140 units).
+    entries, exact_of, _ = _figures(*rows)
+    with pytest.raises(synth.SynthError) as error:
+        synth.choose(entries[::order], 100.0, exact_of)
+    assert str(error.value).endswith("the least switched-capacitor noise reached is " + message)
+
+
+def test_ecg_lpf_choice_works_out_an_estimate_above_the_budget(built):
+    # The fewest units of the combined front whose exact noise holds 133 uVrms.
+    # Its estimate lies above 133 uVrms, inside the margin (374 units at commit
+    # 9a05602: 133.37 uVrms estimated, 132.91 exactly).
+    budget = 133.0
+    limit = (budget * 1e-6) ** 2
+    combined = sorted(noise.combine(built.section_fronts(1.0)), key=lambda entry: (entry[0], entry[1]))
+    units, power, chosen = next(entry for entry in combined if built.exact_noise(entry[2]) <= limit)
+    assert limit < power <= limit * noise.ESTIMATE_MARGIN, "the case needs an estimate above the budget"
+    assert built.target_miss(chosen) is None
+    assert built.choose(budget)[0] == units
+
+
+def test_ecg_lpf_refusal_names_the_least_exact_noise(built):
+    # 90 uVrms lies further than the margin below every estimate. The front's
+    # quietest set is worked out exactly (98.9 uVrms with 1129 units at commit
+    # 9a05602, where the estimate of 98.1 uVrms was named before).
+    combined = noise.combine(built.section_fronts(1.0))
+    assert min(power for _, power, _ in combined) > (90e-6) ** 2 * noise.ESTIMATE_MARGIN
+    units, power = min(((units, built.exact_noise(chosen)) for units, _, chosen in combined), key=lambda e: e[1])
+    with pytest.raises(synth.SynthError) as error:
+        built.choose(90.0)
+    assert str(error.value) == (f"noise budget 90 uVrms is not met: the least switched-capacitor noise reached is "
+                                f"{math.sqrt(power) * 1e6:.1f} uVrms with {units:g} units")
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_front_keeps_only_undominated_entries(order):
     entries = [(100, 5.0), (110, 6.0), (120, 3.0), (100, 4.0), (130, 3.0)][::order]

@@ -341,9 +341,10 @@ def check_target(design):
     config = design.config
     f3db, attenuation = filter_figures(design)
     tolerance = config.f3db_hz * config.f3db_tolerance_pct / 100
-    if abs(f3db - config.f3db_hz) > tolerance:
+    # written so that a figure that is not a number fails rather than passes
+    if not abs(f3db - config.f3db_hz) <= tolerance:
         raise SynthError(f"filter: f3db {f3db:.3f} Hz is outside {config.f3db_hz:g} +- {tolerance:g} Hz")
-    if attenuation < config.stopband_db_min:
+    if not attenuation >= config.stopband_db_min:
         raise SynthError(f"filter: attenuation at {config.stopband_hz:g} Hz {attenuation:.2f} dB is below "
                          f"{config.stopband_db_min:g} dB")
     return f3db, attenuation

@@ -211,7 +211,7 @@ def choose(combined, budget_uvrms, exact, target_miss=lambda chosen: None):
     either side of the exact figure, so the exact one decides. target_miss
     gives the reason a candidate misses the filter's target, or None. A
     SynthError gives the first target miss when entries hold the budget but
-    none meets the target, and else the least noise reached.
+    none meets the target, and else the least exact noise reached.
     """
     limit = (budget_uvrms * 1e-6) ** 2
     least, first_miss = None, None
@@ -230,8 +230,12 @@ def choose(combined, budget_uvrms, exact, target_miss=lambda chosen: None):
     if first_miss is not None:
         raise SynthError(first_miss)
     if least is None:
-        units, power, _ = min(combined, key=lambda entry: entry[1])
-        least = (units, power)
+        # Nothing came within the margin of the budget, so the entries within
+        # the margin of the least estimate are worked out, and the refusal
+        # names an exact figure rather than an estimate.
+        floor = min(entry[1] for entry in combined)
+        least = min(((units, exact(chosen)) for units, power, chosen in combined
+                     if power <= floor * ESTIMATE_MARGIN), key=lambda entry: entry[1])
     raise SynthError(
         f"noise budget {budget_uvrms:g} uVrms is not met: the least switched-capacitor noise reached "
         f"is {math.sqrt(least[1]) * 1e6:.1f} uVrms with {least[0]:g} units")

@@ -278,8 +278,13 @@ feedback limits take part (opamp_load_max_pf = 4 pF and opamp_beta_least =
 of a section does, the section is refused with the op-amp that came
 closest. The fronts are combined section by section, and the combination
 with the fewest units whose exact noise holds noise_budget_uvrms and whose
-response meets the filter target is chosen. A budget that no combination
-meets is refused with the least noise reached.
+response meets the filter target is chosen. A combination whose estimate
+lies above the budget but within the 10 % margin is still worked out, and
+is chosen when its exact figure holds the budget. A budget that no
+combination meets is refused with the least exact noise reached. When no
+estimate comes within the margin of the budget, the combinations within the
+margin of the least estimate are worked out for that figure (68 for
+ecg_lpf at a budget of 90 uVrms).
 
 The three assignments of ecg_lpf are listed below.
 
@@ -291,8 +296,8 @@ The three assignments of ecg_lpf are listed below.
 
 The drawn area counts each section as one square array of unit places at a
 pitch of 9 um (the 6.97 um bottom plate and a 2 um routing channel), its
-empty places and a ring of dummies included, so 80.5 um2 a place and about
-115 um2 a unit with the ring. Op-amps, switches and wiring between the
+empty places and a ring of dummies included, so 81 um2 a place and about
+122 um2 a unit with the ring. Op-amps, switches and wiring between the
 arrays are not in the figure.
 
 The noise-bounded choice at other budgets is listed below.
@@ -309,19 +314,22 @@ The spread limit decides how much the T-networks cost in noise. The table
 below compares ecg_lpf at three limits. Each run used a copy of the design
 file with only spread_limit, noise_budget_uvrms (300 uVrms, and 1 uVrms for
 the least noise that the refusal names) and noise_budgets_uvrms
-(300 and 200 uVrms) changed, with `python3 -m erisc synth` at commit 491068a.
+(300 and 200 uVrms) changed, with `python3 -m erisc synth`. The last two
+columns are the exact figure of the refusal, from the repair of the refusal
+(issue 23). They were run on its working tree before it was committed, and
+the other columns are from commit 491068a.
 
 | spread limit | area-minimised units | its noise (uVrms) | units for 200 uVrms | least noise reached (uVrms) | its units |
 |---|---|---|---|---|---|
-| 6  | 137 | 567.6 | not met | 210.0 | 605  |
-| 10 | 182 | 354.3 | 302     | 141.5 | 765  |
-| 20 | 226 | 173.7 | 226     | 98.1  | 1129 |
+| 6  | 137 | 567.6 | not met | 209.1 | 577  |
+| 10 | 182 | 354.3 | 302     | 140.9 | 765  |
+| 20 | 226 | 173.7 | 226     | 98.9  | 1129 |
 
 ecg_lpf takes a spread limit of 20 and a budget of 130 uVrms, for three
 reasons.
 1. At a limit of 6 the T-networks raise each first op-amp's noise gain to
    about 4.6 at DC, the area-minimised set gives 568 uVrms, and no set
-   within the 16-unit maximum comes below 210 uVrms. At 20 every branch of
+   within the 16-unit maximum comes below 209 uVrms. At 20 every branch of
    ecg_lpf is plain, and the area-minimised set has the least noise of the
    three limits.
 2. 130 uVrms lies at the knee of the budget table. From 174 to 130 uVrms
@@ -375,6 +383,8 @@ see a wrongly sized capacitor.
 | kT/C charge of one T-network against a transient of that branch alone | see below | test_tnetwork_noise.py |
 | noise gain of every op-amp at 125 Hz and DC against an ideal-switch ngspice run | 10 % | test_noise_gain.py, and for the earlier T-network assignment test_synth_noise.py |
 | T-node parasitic against the sum of the kit figures of section 6 | 1e-5 fF | test_tnode_parasitic_hand |
+| op-amp loads and feedback factors of a section with unequal T-network parts against hand figures | 1e-6 | test_opamp_loads_unequal_tnetwork_parts_hand |
+| drawn area of one section and of its conventional set against hand figures | exact to 1 um2 | test_synth_area.py |
 | every case of the grid of section 14 against its committed outcome and its own limits | exact outcome, target, spread, tolerances | test_synth_grid.py |
 
 The ideal-switch deck writes its clock, tones, amplitude, period counts,
@@ -591,7 +601,7 @@ given in the simulation budget note (doc/budget.md), section 8.
 - Where the candidate bound binds, the larger steps of the smallest
   capacitor are not searched, so a cheaper or quieter set there is not
   seen. ecg_lpf with only its clock raised to 32 kHz is refused on its
-  130 uVrms budget for that reason (the least noise reached is 258.9 uVrms
+  130 uVrms budget for that reason (the least noise reached is 259.7 uVrms
   with 488 units), while 12 kHz and 4 kHz meet it with 846 and 439 units.
 - The feedback factors leave out the op-amp input capacitance and the
   routing on the virtual grounds, so the real factors are lower.
