@@ -109,8 +109,8 @@ def render_deck(netlist, out_dir, tones_hz, fclk_hz, settle_periods, record_peri
     record_periods = _whole(record_periods, "record_periods", 2)
     tones_hz = [float(tone) for tone in tones_hz]
     check_tones(tones_hz, fclk_hz, record_periods)
-    if not amplitude > 0:
-        raise VerifyError(f"amplitude {amplitude!r} V is not positive")
+    if isinstance(amplitude, bool) or not isinstance(amplitude, (int, float)) or not 0 < amplitude < math.inf:
+        raise VerifyError(f"amplitude {amplitude!r} V is not a positive finite number")
     if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
         raise VerifyError(f"offset {offset!r} V is not a finite number")
     if shunt_ohm is not None and (isinstance(shunt_ohm, bool) or not isinstance(shunt_ohm, (int, float))

@@ -28,7 +28,7 @@ def box(x1, y1, x2, y2):
 
 
 def write_gds(path, shapes, cell="top"):
-    """GDS with one top cell holding (layer, box or polygon) pairs in order."""
+    """GDS with one top cell holding (layer, box, polygon or path) pairs in order."""
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(cell)
@@ -207,6 +207,116 @@ def test_off_axis_edge_fails_as_not_judged(tmp_path, capsys):
     assert [line.split()[2:4] for line in failed] == [["Mn.e", "Metal2"], ["Mn.f", "Metal2"]]
     assert all("1 off-axis edges, not judged" in line for line in failed)
     assert lines[-1] == "kit-rules: FAIL (2 misses)"
+
+
+# ---------------------------------------------------------------------------
+# shape kinds
+# ---------------------------------------------------------------------------
+
+def drawn_as(kind, x1, y1, x2, y2, tab=-1):
+    """The rectangle (x1, y1, x2, y2) drawn as a box, an L-shaped polygon or a flat-ended path.
+
+    The polygon carries a tab 0.2 um wide and 0.3 um deep at its left end,
+    below it for tab -1 and above it for +1, so it is read back as a polygon
+    and not as a box. The tab is too narrow to be wide metal.
+    """
+    if kind == "box":
+        return box(x1, y1, x2, y2)
+    if kind == "polygon":
+        if tab < 0:
+            corners = [(x1, y1 - 0.3), (x1 + 0.2, y1 - 0.3), (x1 + 0.2, y1), (x2, y1), (x2, y2), (x1, y2)]
+        else:
+            corners = [(x1, y1), (x2, y1), (x2, y2), (x1 + 0.2, y2), (x1 + 0.2, y2 + 0.3), (x1, y2 + 0.3)]
+        return db.Polygon([db.Point(round(x / DBU), round(y / DBU)) for x, y in corners])
+    middle = round((y1 + y2) / 2 / DBU)
+    return db.Path([db.Point(round(x1 / DBU), middle), db.Point(round(x2 / DBU), middle)], round((y2 - y1) / DBU))
+
+
+def metal2_pair(wide_kind, thin_kind, space):
+    """A 0.5 um Metal2 line 4 um long and a 0.2 um neighbour above it over 2 um, space apart.
+
+    Polygon tabs point away from the gap.
+    """
+    return [
+        (METAL["Metal2"], drawn_as(wide_kind, 0.0, 0.0, 4.0, 0.5, tab=-1)),
+        (METAL["Metal2"], drawn_as(thin_kind, 1.0, 0.5 + space, 3.0, 0.7 + space, tab=+1)),
+    ]
+
+
+def shape_kinds(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    shapes = layout.top_cell().shapes(layout.find_layer(*METAL["Metal2"]))
+    return sorted("box" if shape.is_box() else "polygon" if shape.is_polygon() else "path" if shape.is_path()
+                  else "other" for shape in shapes.each())
+
+
+# Mn.e holds W 0.39 um, R 1 um and S 0.24 um, so 0.235 um is 5 nm under
+# the space and 0.245 um 5 nm over it.
+@pytest.mark.parametrize("space, holds", [(0.235, False), (0.245, True)], ids=["under", "over"])
+@pytest.mark.parametrize("kind", ["box", "polygon", "path"])
+def test_metal2_of_one_kind_alone_is_judged(tmp_path, kind, space, holds):
+    path = write_gds(tmp_path / f"{kind}.gds", metal2_pair(kind, kind, space))
+    assert shape_kinds(path) == [kind, kind]
+
+    item = measure(path).item("Mn.e", "Metal2")
+
+    assert item.wide == 1
+    assert item.least == pytest.approx(space, abs=1e-6)
+    assert item.violations == (0 if holds else 1)
+    assert item.passed is holds
+
+
+@pytest.mark.parametrize("space, holds", [(0.235, False), (0.245, True)], ids=["under", "over"])
+@pytest.mark.parametrize("wide_kind, thin_kind", [("box", "path"), ("path", "box"), ("polygon", "path")])
+def test_path_beside_another_kind_is_judged(tmp_path, wide_kind, thin_kind, space, holds):
+    item = spacing_item(tmp_path, "Mn.e", "Metal2", metal2_pair(wide_kind, thin_kind, space))
+    assert item.wide == 1
+    assert item.least == pytest.approx(space, abs=1e-6)
+    assert item.violations == (0 if holds else 1)
+    assert item.passed is holds
+
+
+def test_single_metal2_path_is_read(tmp_path, capsys):
+    # one wide path and nothing else, which holds every rule
+    path = write_gds(tmp_path / "path.gds", [(METAL["Metal2"], drawn_as("path", 0.0, 0.0, 4.0, 0.5))])
+    report = measure(path)
+    assert report.item("Mn.e", "Metal2").wide == 1
+    assert report.item("Mn.f", "Metal2").wide == 0
+    assert report.passed
+
+    assert cli.main(["kit-rules", str(path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "kit-rules: PASS"
+
+
+def test_metal2_path_too_close_fails_on_the_command_line(tmp_path, capsys):
+    path = write_gds(tmp_path / "path.gds", metal2_pair("path", "path", 0.235))
+    assert cli.main(["kit-rules", str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    failed = [line for line in lines if line.endswith("FAIL")]
+    assert len(failed) == 1
+    assert failed[0].split()[:4] == ["path.gds", "top", "Mn.e", "Metal2"]
+    assert "least 0.235 um" in failed[0]
+    assert lines[-1] == "kit-rules: FAIL (1 miss)"
+
+
+def test_metal2_path_on_another_datatype_is_not_judged(tmp_path):
+    # The drawn pair holds Mn.e, and a path on 10/2 outside it is named.
+    shapes = metal2_pair("box", "box", 0.245) + [((10, 2), drawn_as("path", 0.0, 3.0, 4.0, 3.5))]
+    report = measure(write_gds(tmp_path / "pin.gds", shapes))
+    for rule in ("Mn.e", "Mn.f"):
+        item = report.item(rule, "Metal2")
+        assert item.unread == [("Metal2", [(10, 2)])]
+        assert not item.passed
+
+
+@pytest.mark.parametrize("distance, holds", [(19.995, True), (20.005, False)])
+def test_latchup_nplus_drawn_as_a_path(tmp_path, distance, holds):
+    shapes = tie(0.0, 0.0, 1.0, 1.0) + [(ACTIV, drawn_as("path", distance, 0.0, 1.0 + distance, 1.0))]
+    item = measure(write_gds(tmp_path / "lu.gds", shapes)).item("LU.b")
+    assert item.nplus == 1
+    assert item.passed is holds
+    assert item.worst == pytest.approx(distance, abs=0.01)
 
 
 # ---------------------------------------------------------------------------

@@ -103,6 +103,12 @@ def test_deck_refuses_a_tone_off_its_bin(tmp_path, netlist):
         verify.render_deck(netlist, tmp_path / "run", [20, 102], FCLK, SETTLE, RECORD, AMPLITUDE)
 
 
+@pytest.mark.parametrize("amplitude", [0.0, -0.1, math.inf, math.nan, "0.1"])
+def test_deck_refuses_an_amplitude_that_is_not_a_positive_finite_number(tmp_path, netlist, amplitude):
+    with pytest.raises(verify.VerifyError, match="not a positive finite number"):
+        verify.render_deck(netlist, tmp_path / "run", TONES, FCLK, SETTLE, RECORD, amplitude)
+
+
 def test_deck_refuses_a_kit_that_is_not_there(tmp_path, netlist, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(verify.VerifyError, match="no cornerCAP.lib"):

@@ -2,6 +2,7 @@
 # main.py  klayout -zz entry of the cell generators
 # ---------------------------------------------------------------------------
 
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -58,6 +59,8 @@ def length_um(text, where):
     if not match:
         raise NetlistError(f"{where}: '{text}' is not a length")
     value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0) * 1e6
+    if not math.isfinite(value):
+        raise NetlistError(f"{where}: '{text}' is not a finite length")
     if value <= 0:
         raise NetlistError(f"{where}: '{text}' is not a positive length")
     return value
