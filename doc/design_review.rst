@@ -417,7 +417,7 @@ was eased.
        either side, the closest op-amp of a refusal in either order); the
        grid's cost in ``doc/budget.md``. Where the candidate bound binds, a
        quieter set beyond it is not searched, so ecg_lpf with only its clock
-       raised to 32 kHz is refused on its 130 uVrms budget (258.9 uVrms
+       raised to 32 kHz is refused on its 130 uVrms budget (259.7 uVrms
        reached, ``doc/synthesis.md`` section 15)
    * - DR-33
      - The 2 fF T-node figure is optimistic, and quantised levels differ
@@ -455,3 +455,112 @@ its 0.8 to 1.4 window, because the margin of 78 deg puts the slower
 closed-loop pole near 1.5 fc. The case stays in ``tests/test_ota_hand.py``
 as a listed miss, and ``test_settling_follows_the_two_pole_loop`` holds the
 testbench to the two-pole estimate (ratio 1.07).
+
+6. Repair of untested behaviours
+================================
+
+A mutation probe of the project's own checks at commit 725340e broke each
+behaviour below on a copy, and the whole suite still passed. The repair adds
+a test for each, and each test was run against the mutant named in the
+second column on a scratch copy, where it fails. Two of the behaviours were
+also wrong in the product, as the fix column states. DR-44 came from a
+review of the orders and from signoff's report of the same commit. No limit
+or row was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RU-1
+     - The noise-bounded choice with the estimate margin removed, or with
+       the first or last set kept in place of the least, passes. A refusal
+       named the least estimate, not an exact figure: ecg_lpf at a budget of
+       90 uVrms was refused at 98.1 uVrms, which no set reaches (98.9 uVrms
+       exact).
+     - medium
+     - When no estimate comes within the margin of the budget, the sets
+       within the margin of the least estimate are worked out exactly and
+       the least exact figure is named (``erisc/synth/noise.py``).
+     - ``tests/test_synth_noise.py``: a set estimated at 131 uVrms and
+       exactly 129.5 uVrms is chosen on a 130 uVrms budget, the margin just
+       either side, and refusals with two sets inside the margin in both
+       orders
+   * - RU-2
+     - A filter edge just past the tolerance on the low side passes when the
+       absolute value is dropped from the target check, and a figure that
+       is not a number passes both comparisons.
+     - medium
+     - The comparisons are written so that NaN fails
+       (``erisc/synth/filter.py``).
+     - ``tests/test_synth.py``: 123.74 Hz refused and 123.76 Hz taken
+       (126.24 and 126.26 Hz above), the ecg_lpf response moved either way
+   * - RU-3
+     - Stop-band attenuation taken against 1 instead of the DC gain passes.
+     - medium
+     - None needed.
+     - ``tests/test_synth.py``: ecg_lpf with section 1 at a DC gain of 2
+       and 0.5, and a hand section with G/C = 2
+   * - RU-4
+     - Op-amp loads computed with the wrong series pair of a T-network pass,
+       because every tested T-network had Ca = Cb.
+     - medium
+     - None needed.
+     - ``test_opamp_loads_unequal_tnetwork_parts_hand`` (2.2372678 pF and
+       beta 261/305 by hand)
+   * - RU-5
+     - A record reader that refuses NaN but takes inf or -inf passes. The
+       layout netlist reader took 1e999u as an infinite length, and the
+       ideal-switch deck took an infinite amplitude.
+     - medium
+     - ``erisc/layout/main.py`` refuses a length that is not finite, and
+       ``erisc/verify.py`` an amplitude that is not a positive finite
+       number.
+     - ``tests/test_records.py`` (every reader, with inf, -inf, Infinity,
+       1e999 and NaN), ``tests/test_verify.py``
+   * - RU-6
+     - The kit-rule script with paths dropped from its shape flags passes,
+       so a Metal2 path alone could pass as nothing judged.
+     - medium
+     - None needed.
+     - ``tests/test_kitrules.py``: boxes, polygons and paths alone and
+       mixed at 0.235 and 0.245 um of a wide line, and an N+ path for LU.b
+   * - RU-7
+     - The drawn-area estimate has no hand figure, so a missing dummy ring,
+       round in place of ceil or a fixed pitch pass.
+     - low
+     - None needed.
+     - ``tests/test_synth_area.py``: one section of 59 units at an 11 um
+       pitch, side 8, 36 dummies, 12100 um2
+   * - DR-44
+     - The op-amp tail floats in power-down at 0.54 to 0.66 V. Tying it the
+       way MN1 and MN2 tie their nodes (an NMOS on ENB to VSS) turns the
+       input pair on from VCM and draws 16.7 uA an op-amp at tt and 18.4 uA
+       at ff_hot after extraction, while every row with EN high passes.
+     - high
+     - MP3, a PMOS on EN, ties the tail to VDD (0.31 nA at tt and 12.5 nA at
+       ff_hot after extraction). The ota testbench gains the row
+       ota_idd_off, at most 14 nA at every corner, the share of one op-amp
+       in the 100 nA idd_off stretch row.
+     - ota_idd_off, the planted fault tail_tied_low, and
+       ``tests/test_ota_hand.py`` (power-down current against a second
+       operating point, the tail within 10 mV of VDD)
+
+The review of the orders gave 29.7 uA at tt for the NMOS tie, and the ota
+testbench gives 16.7 uA after extraction (16.9 uA on the schematic). The
+conditions of the review's figure are not recorded, so the difference was
+not traced. Both are far above the row.
+
+signoff's report of commit 725340e noted an operating point of the ota
+testbench that converged only by ngspice's transient fallback. The point was
+in the swing sweep at ss_hot (+350 mV, EN high), not in power-down. The
+transient fallback starts from the transient values of the sources, so that
+point was solved with EN low, which is where the floating tail was seen.
+With MP3 in place no point needs the fallback at any corner, but every
+point still needs dynamic gmin stepping, and the post-processing does not
+itself refuse a swing point solved in power-down. This stays a known
+weakness of the testbench.

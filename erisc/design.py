@@ -26,7 +26,7 @@ CELLS = {
     "miller_ota": {
         "values":  ("cc_w", "cc_l", "ibias_ua"),
         "devices": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8",
-                    "MP1", "MP2", "MN1", "MN2", "MIN", "MIP"),
+                    "MP1", "MP2", "MP3", "MN1", "MN2", "MIN", "MIP"),
     },
     "tgate": {
         "values":  (),

@@ -42,6 +42,12 @@ SWING_INSIDE_MARGIN_DB  = 3.0
 SWING_EXTENT_SLACK_MV   = 1.0
 LEVEL_TOLERANCE_MV      = 0.5
 
+# power-down current against a second simulation
+IDD_OFF_TOLERANCE  = 0.05
+CHANNEL_SHARE_LOW  = 0.85
+TAIL_TIE_MV        = 10.0
+SUPPLY_DEVICES     = ("M3", "M4", "M6", "MIP", "MP1", "MP2", "MP3")
+
 # operating point read from the bench
 CHANNEL = {"M2": "nmos", "M4": "pmos", "M6": "pmos", "M7": "nmos", "MP2": "pmos"}
 OPERATING_POINT = [
@@ -287,6 +293,40 @@ def open_loop(bench, design, tmp_path_factory):
     return {name: (printed(run.stdout, f"level_{name}_mv"), printed(run.stdout, f"gain_{name}_db")) for name in targets}
 
 
+@pytest.fixture(scope="module")
+def power_down(bench, design, tmp_path_factory):
+    """Operating point with EN low and no bias: the VDD pin, the tail and the drain current of each PMOS."""
+    folder = tmp_path_factory.mktemp("ota_power_down")
+    shutil.copytree(bench.folder / "netlist", folder / "netlist")
+    vcm = design["filter"]["vcm"]
+    lines = deck_head("* ota in power-down", folder) + [
+        "Vdd   VDD 0   {vdd}",
+        "Vss   VSS 0   0",
+        "Ven   EN  0   0",
+        "Ibias 0   IBIAS 0",
+        f"Vinp  INP 0   {vcm:.9g}",
+        f"Vinn  INN 0   {vcm:.9g}",
+        "Xdut  INP INN OUT IBIAS EN VDD VSS miller_ota",
+        f"CL    OUT VSS {element_value(bench.deck, 'CL'):.9g}",
+        ".options abstol=1e-18",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let pin_na = -i(vdd) * 1e9",
+        "let tail_below_vdd_mv = (v(vdd) - v(xdut.tail)) * 1e3",
+        "print pin_na tail_below_vdd_mv",
+    ]
+    for device in SUPPLY_DEVICES:
+        lines += [f"let {device.lower()}_na = abs(@n.xdut.x{device.lower()}.nsg13_lv_pmos[ids]) * 1e9",
+                  f"print {device.lower()}_na"]
+    lines += [".endc", ".end", ""]
+    run = run_ngspice(folder, "\n".join(lines))
+    currents = {device: printed(run.stdout, f"{device.lower()}_na") for device in SUPPLY_DEVICES}
+    return SimpleNamespace(pin_na=printed(run.stdout, "pin_na"), devices=currents,
+                           tail_below_vdd_mv=printed(run.stdout, "tail_below_vdd_mv"))
+
+
 # ---------------------------------------------------------------------------
 # bench against hand figures
 # ---------------------------------------------------------------------------
@@ -317,6 +357,22 @@ def test_margin_follows_the_second_pole(bench, design):
     hand = hand_margin_deg(point["M2", "gm"], point["M6", "gm"], cc, x1_farad(point), element_value(bench.deck, "CL"))
     check_difference("pm_deg", printed(bench.post, "pm_deg"), hand, MARGIN_TOLERANCE_DEG)
 
+
+def test_power_down_current_follows_a_second_simulation(bench, power_down):
+    check_ratio("idd_off_na", printed(bench.stdout, "idd_off_na"), power_down.pin_na,
+                1 - IDD_OFF_TOLERANCE, 1 + IDD_OFF_TOLERANCE)
+
+
+def test_power_down_current_is_mostly_channel_leakage_on_vdd(power_down):
+    # The rest is gate tunnelling (M6 from x1 to OUT, MIP and MP3 into EN)
+    # and junction leakage, about 7 % at tt.
+    channels = sum(power_down.devices[device] for device in SUPPLY_DEVICES)
+    check_ratio("channel leakage on VDD", channels, power_down.pin_na, CHANNEL_SHARE_LOW, 1.0)
+
+
+def test_tail_sits_at_vdd_in_power_down(power_down):
+    assert power_down.tail_below_vdd_mv < TAIL_TIE_MV, \
+        f"tail {power_down.tail_below_vdd_mv:.1f} mV below VDD with EN low, not tied"
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with beta_min 0.52 the transfer loop has a margin of "
                    "78 deg, its second pole puts the slower closed-loop pole near 1.5 fc, and the "

@@ -8,7 +8,7 @@ from erisc.layout.primitives import Canvas, RowStack
 # so each stays side by side in one row. Devices that the netlist adds (MZ)
 # are appended to the rows of their type.
 NMOS_ROW  = ["M8", "MN1", "M5", ("M1", "M2"), "M7", "MN2", "MIN"]
-PMOS_ROW  = ["MP1", ("M3", "M4"), "MP2", "M6", "MIP"]
+PMOS_ROW  = ["MP3", "MP1", ("M3", "M4"), "MP2", "M6", "MIP"]
 ROW_LIMIT = 40.0
 
 

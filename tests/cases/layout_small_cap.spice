@@ -24,6 +24,7 @@ XMIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMP1 d1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP2 x1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP3 tail EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN1 IBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMN2 OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends miller_ota

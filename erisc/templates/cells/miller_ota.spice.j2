@@ -30,6 +30,7 @@ XCC x1 OUT cap_cmim w={{ c.cc_w|um }} l={{ c.cc_l|um }}
 {{ mos("MIP", "ENB", "EN", "VDD", "VDD", "sg13_lv_pmos") }}
 {{ mos("MP1", "d1", "EN", "VDD", "VDD", "sg13_lv_pmos") }}
 {{ mos("MP2", "x1", "EN", "VDD", "VDD", "sg13_lv_pmos") }}
+{{ mos("MP3", "tail", "EN", "VDD", "VDD", "sg13_lv_pmos") }}
 {{ mos("MN1", "IBIAS", "ENB", "VSS", "VSS", "sg13_lv_nmos") }}
 {{ mos("MN2", "OUT", "ENB", "VSS", "VSS", "sg13_lv_nmos") }}
 .ends miller_ota

@@ -30,7 +30,7 @@ The parts of the probe are listed below.
 
 | part                   | count      | value                                            |
 |------------------------|------------|--------------------------------------------------|
-| miller_ota             | 2          | 14 transistors each, 43 in the extracted netlist |
+| miller_ota             | 2          | 14 transistors each, 43 in the extracted netlist (15 since the tail tie of DR-44, not rerun) |
 | tgate                  | 16         | 2 transistors each                               |
 | cap_cmim unit          | 24         | 5.77 um by 5.77 um, 50.9 fF                      |
 | integrating capacitors | D, B       | 8 units each                                     |

@@ -12,8 +12,10 @@ resistor is used (section 4.3).
 
 When EN is low, the inverter MIN/MIP drives ENB high. MP1 and MP2 then pull
 d1 and x1 to VDD, so M3, M4 and M6 are off, MN1 pulls IBIAS to VSS, so M5,
-M7 and M8 are off, and MN2 parks OUT at VSS. No static path remains, and
-the power-down current is leakage only (section 6).
+M7 and M8 are off, and MN2 parks OUT at VSS. MP3 pulls the tail to VDD, so
+the input pair is held off with its gates at VCM and the tail node is not
+left to the leakage of M1, M2 and M5. No static path remains, and the
+power-down current is leakage only (section 6).
 
 The ports are listed below.
 
@@ -46,6 +48,7 @@ the 1.7 uA budget, which is stated at tt and is held there.
 | ota_swing      | ota.swing_mv | ≥ 300 mV            | signal levels, VCM ± 300 mV              |
 | ota_idd        | ota.idd_ua   | ≤ 1.7 uA at tt      | current budget of six op-amps            |
 | ota_idd_window | ota.idd_ua   | 1.40 to 1.58 uA     | predicted current ± 6 % (DR-10)          |
+| ota_idd_off    | ota.idd_off_na | ≤ 14 nA           | share of one op-amp in idd_off (DR-44)   |
 
 The feedback network of the testbench comes from `erisc synth` (see
 `doc/synthesis.md`, section 10). It takes the smallest feedback factor over
@@ -113,7 +116,7 @@ the tt operating point of the testbench (beta = 1, OUT at VCM).
 | M6     | second stage      | 27.2   | 0.5    | 17      | 1322    | 29          |
 | M7     | second-stage sink | 7.68   | 8.0    | 12      | 1322    | 17          |
 | M8     | bias diode        | 0.64   | 8.0    | 1       | 100     | 17          |
-| MP1, MP2, MN1, MN2, MIN | power-down | 0.5 | 0.13 | 1   | off     |             |
+| MP1, MP2, MP3, MN1, MN2, MIN | power-down | 0.5 | 0.13 | 1 | off |          |
 | MIP    | power-down        | 1.0    | 0.13   | 1       | off     |             |
 | XCC    | Miller capacitor  | 20     | 20     |         |         |             |
 
@@ -230,12 +233,42 @@ must then follow it.
 
 ## 6. Power-down
 
-The power-down current at ff_hot is 12.0 nA, of which M6 leaks 7.8 nA
-(gate and source at VDD, OUT at VSS), the M2 and M5 path 2.5 nA (INP at
-VCM) and MIN 0.9 nA. These figures come from an operating point of the
-testbench at ff_hot with EN low. Minimum-length power-down devices leak
-least in this kit, and a variant with MIN at L = 0.5 um leaked 7.3 nA in MIN
-alone.
+The stretch row idd_off allows 100 nA for the whole filter in power-down.
+Each op-amp is given 14 nA of it, 84 nA for the six, and the remaining
+16 nA is left to the bias reference, the switches and the clock and enable
+logic. The ota_idd_off row holds the op-amp to its share at every corner.
+
+The tail is tied to VDD by MP3, a PMOS on EN. Without a tie the tail sits at
+0.54 to 0.66 V, held by the subthreshold current of the pair against the
+leakage of M5. An NMOS on ENB to VSS, like MN1 and MN2, would be the wrong
+tie, because it turns the pair on from VCM through MP1 and MP2 (16.9 uA at
+tt and 18.5 uA at ff_hot on the schematic, the planted fault tail_tied_low
+of section 8). With the tail at VDD both pair devices have a negative
+gate-source voltage, and the tie carries only the leakage of M5.
+
+The power-down current at ff_hot is 12.6 nA on the schematic netlist. M6
+leaks 7.8 nA (gate and source at VDD, OUT at VSS), M5 3.0 nA through MP3,
+and MIP 1.2 nA, which carries the 0.9 nA leakage of MIN and the gate
+current of the devices on ENB. These figures come from an operating point of
+the testbench at ff_hot with EN low and IBIAS at zero. Minimum-length
+power-down devices leak least in this kit, and a variant with MIN at
+L = 0.5 um leaked 7.3 nA in MIN alone. The tie adds about 0.5 nA at ff_hot
+to the 12.0 nA of the M2 and M5 path without it.
+
+The sign-off figures after extraction are given in the table below.
+
+| corner  | idd_off_na |
+|---------|------------|
+| tt      | 0.311      |
+| ss_cold | 0.0097     |
+| ss_hot  | 1.109      |
+| ff_hot  | 12.46      |
+
+tests/test_ota_hand.py compares the testbench figure at tt with a separate
+operating point in power-down (5 %), checks that the channel leakage of the
+devices on VDD makes up at least 85 % of that current (93 % at tt, the rest
+being gate tunnelling and junction leakage), and checks that the tail sits
+within 10 mV of VDD.
 
 ## 7. Simulation results
 
@@ -301,7 +334,7 @@ gbw_khz (585 kHz), 2 deg for the phase margin, 0.1 dB for the gain, 0.5 us
 for settling and about 1 % for the current. tests/test_ota_hand.py repeats the
 GBW and current comparisons at tt on every run.
 
-## 8. Planted fault
+## 8. Planted faults
 
 The mis_sized_tail fault (tests/faults/mis_sized_tail.patch) puts M5 at a
 quarter of its width with the same finger count (w = 0.24 um). Its figures
@@ -330,6 +363,24 @@ current window at all but ff_hot, where 1.404 uA is 0.3 % inside. The
 synthesised network has a larger feedback factor and a smaller load, so the
 faulty op-amp settles faster than it did with the assumed one (21.1 us worst,
 against 30.9 us). At ff_hot it misses ota_gbw by 12 % and ota_settle by 14 %.
+
+The tail_tied_low fault (tests/faults/tail_tied_low.patch) replaces the tail
+tie MP3 with an NMOS on ENB to VSS, the tie that DR-44 rules out. The input
+pair then conducts in power-down, and the ota_idd_off row fails at every
+corner on the extracted netlist, as the table below gives. The figures were
+printed by the fault run of `signoff run signoff/ecg_lpf.toml` on the
+working tree of this change, before it was committed. The rows with EN
+high do not see the fault. On the schematic netlist (`signoff sim -j 4
+signoff/ecg_lpf.toml ota --schematic` on a patched copy) every other ota row
+passed at all four corners, and the supply current with EN high stayed at
+1.476 uA at tt.
+
+| corner  | idd_off_na |
+|---------|------------|
+| tt      | 16,725     |
+| ss_cold | 14,100     |
+| ss_hot  | 11,721     |
+| ff_hot  | 18,369     |
 
 ## 9. Further runs
 
@@ -372,5 +423,14 @@ way with the nominal bias. Every target was met.
   a lower bound.
 - No mismatch (Monte Carlo) run was made, so the offset figure is
   systematic only.
-- The power-down current of six op-amps at ff_hot is about 72 nA, most of the
-  100 nA stretch target for the whole block.
+- The power-down current of six op-amps at ff_hot is about 75 nA, inside
+  their 84 nA share but most of the 100 nA stretch target for the whole
+  block. M6 is the largest part.
+- Every operating point of the testbench after its transient needs
+  ngspice's dynamic gmin stepping. At commit 725340e one point of the swing
+  sweep at ss_hot (+350 mV, EN high) also failed source stepping and fell
+  back to a transient operating point, which ngspice starts from the
+  transient values of the sources, so that point was solved with EN low.
+  With MP3 in place no point of the run needs the fallback, but the
+  post-processing does not itself refuse a swing point solved in
+  power-down.
