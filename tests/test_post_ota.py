@@ -584,6 +584,36 @@ def test_swing_sweep_cut_short_is_refused(tmp_path, name):
     assert f"{name}: 90 rows, the testbench wrote 91" in message
 
 
+@pytest.mark.parametrize("point, level, shown", [
+    (80, 1e-6, "from 0.94 V at point 80 to 1e-06 V at point 81"),
+    (0, 1.2, "from 1.2 V at point 1 to 0.16 V at point 2"),
+    (90, 0.15, "from 1.04 V at point 90 to 0.15 V at point 91"),
+])
+def test_swing_point_out_of_order_is_refused(tmp_path, point, level, shown):
+    # point 81 at 1 uV is an output parked at VSS, as in power-down
+    folder = write_run(tmp_path / "run")
+    levels = LEVELS.copy()
+    levels[point] = level
+    write_rows(folder / "ota_swing_dc.dat", zip(np.full_like(levels, 1.2), levels), "# output level")
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "swing_mv" not in values
+    assert f"ota_swing_dc.dat: the output level goes {shown}" in message
+
+
+@pytest.mark.parametrize("rise_v, holds", [(1e-6, True), (0.0, False), (-1e-6, False)])
+def test_swing_levels_must_rise_at_every_point(tmp_path, rise_v, holds):
+    folder = write_run(tmp_path / "run")
+    levels = LEVELS.copy()
+    levels[46] = levels[45] + rise_v
+    write_rows(folder / "ota_swing_dc.dat", zip(np.full_like(levels, 1.2), levels), "# output level")
+    code, values, message = run_post(folder)
+    assert (code == 0) is holds
+    assert ("swing_mv" in values) is holds
+    if not holds:
+        assert "at point 46" in message
+
+
 @pytest.mark.parametrize("rise", [True, False])
 def test_a_step_that_never_settles_prints_the_half_period_of_the_setup(tmp_path, rise):
     folder = write_run(tmp_path / "run")

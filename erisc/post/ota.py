@@ -244,6 +244,15 @@ def figures(folder):
     try:
         points = setup["swing_points"]
         levels = read_table(folder / "ota_swing_dc.dat", 2, rows=points)[:, 1]
+
+        # The testbench raises the output level at every point. A level out of
+        # order is a point that ngspice solved some other way, for example by
+        # its transient fallback, which starts with EN low.
+        falls = np.flatnonzero(np.diff(levels) <= 0)
+        if falls.size:
+            row = int(falls[0])
+            raise PostError(f"ota_swing_dc.dat: the output level goes from {levels[row]:.6g} V at point {row + 1} "
+                            f"to {levels[row + 1]:.6g} V at point {row + 2}, and the testbench raises it at every point")
         table = read_table(folder / "ota_swing_ac.dat", 3, rows=points)
         loop = table[:, 1] + 1j * table[:, 2]
         if np.any(loop == 0):
