@@ -561,6 +561,8 @@ in the swing sweep at ss_hot (+350 mV, EN high), not in power-down. The
 transient fallback starts from the transient values of the sources, so that
 point was solved with EN low, which is where the floating tail was seen.
 With MP3 in place no point needs the fallback at any corner, but every
-point still needs dynamic gmin stepping, and the post-processing does not
-itself refuse a swing point solved in power-down. This stays a known
-weakness of the testbench.
+point still needs dynamic gmin stepping. The ota post-processing now
+refuses a swing record whose output level does not rise at every point.
+Run on the record of that run at ss_hot, it refuses point 81 (2.7 uV after
+0.94 V), and ``tests/test_post_ota.py``
+``test_swing_point_out_of_order_is_refused`` holds the check.

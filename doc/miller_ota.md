@@ -75,22 +75,24 @@ divides its share of the budget by these figures.
 ### 2.1 Sign-off figures with the synthesised network
 
 The figures below are the worst corner of each row after RC extraction, from
-`.ci/run` on a clean clone of commit 725340e (`signoff run
+`.ci/run` on a clean clone of commit f4327d6 (`signoff run
 signoff/ecg_lpf.toml`), with the network of the noise-bounded assignment
-(beta_min 0.5246, Cf 1.6276 pF, load 3.414 pF). The two columns on the right
-are the network of the earlier quantiser (beta_min 0.5397, Cf 1.7293 pF,
-load 3.366 pF, commit 46fa26e) and the T-network assignment before it
-(beta_min 0.4476, Cf 0.5086 pF, load 2.617 pF, commit 6e1c4b4).
+(beta_min 0.5246, Cf 1.6276 pF, load 3.414 pF) and the tail tie MP3 of
+section 6. The columns on the right are commit 725340e (the same network
+without MP3), the network of the earlier quantiser (beta_min 0.5397, Cf
+1.7293 pF, load 3.366 pF, commit 46fa26e) and the T-network assignment
+before it (beta_min 0.4476, Cf 0.5086 pF, load 2.617 pF, commit 6e1c4b4).
 
-| row            | worst figure | corner  | 46fa26e   | 6e1c4b4   |
-|----------------|--------------|---------|-----------|-----------|
-| ota_gain       | 67.39 dB     | ss_hot  | 67.39 dB  | 67.39 dB  |
-| ota_gbw        | 408.7 kHz    | ss_hot  | 407.9 kHz | 416.5 kHz |
-| ota_pm         | 64.68 deg    | ff_hot  | 64.89 deg | 68.35 deg |
-| ota_settle     | 3.48 us      | ss_hot  | 3.32 us   | 4.94 us   |
-| ota_swing      | 341.7 mV     | ss_hot  | 341.7 mV  | 341.5 mV  |
-| ota_idd        | 1.476 uA     | tt      | 1.476 uA  | 1.476 uA  |
-| ota_idd_window | 1.459 uA     | ss_cold | 1.459 uA  | 1.459 uA  |
+| row            | worst figure | corner  | 725340e   | 46fa26e   | 6e1c4b4   |
+|----------------|--------------|---------|-----------|-----------|-----------|
+| ota_gain       | 67.39 dB     | ss_hot  | 67.39 dB  | 67.39 dB  | 67.39 dB  |
+| ota_gbw        | 408.7 kHz    | ss_hot  | 408.7 kHz | 407.9 kHz | 416.5 kHz |
+| ota_pm         | 64.59 deg    | ff_hot  | 64.68 deg | 64.89 deg | 68.35 deg |
+| ota_settle     | 3.46 us      | ss_hot  | 3.48 us   | 3.32 us   | 4.94 us   |
+| ota_swing      | 341.7 mV     | ss_hot  | 341.7 mV  | 341.7 mV  | 341.5 mV  |
+| ota_idd        | 1.476 uA     | tt      | 1.476 uA  | 1.476 uA  | 1.476 uA  |
+| ota_idd_window | 1.459 uA     | ss_cold | 1.459 uA  | 1.459 uA  | 1.459 uA  |
+| ota_idd_off    | 12.46 nA     | ff_hot  |           |           |           |
 
 The larger loads take 3.7 deg of margin at ff_hot against the T-network
 assignment. The settling is faster than there, because the larger feedback
@@ -255,7 +257,8 @@ power-down devices leak least in this kit, and a variant with MIN at
 L = 0.5 um leaked 7.3 nA in MIN alone. The tie adds about 0.5 nA at ff_hot
 to the 12.0 nA of the M2 and M5 path without it.
 
-The sign-off figures after extraction are given in the table below.
+The sign-off figures after extraction are given in the table below, from
+the same run as section 2.1 (commit f4327d6).
 
 | corner  | idd_off_na |
 |---------|------------|
@@ -302,8 +305,9 @@ with any other row count, a transient with two neighbouring rows further
 apart than the largest step (1e-3 slack for the printed digits), a
 transient that ends before the stop time, a step followed by less than a
 half period before the next step or the end of the record, anything but one
-rising and one falling output step, and a loop-gain sweep that ends short
-of its stop frequency or still above 0 dB. The rendered testbench ends six
+rising and one falling output step, a loop-gain sweep that ends short
+of its stop frequency or still above 0 dB, and a swing sweep whose output
+level does not rise at every point. The rendered testbench ends six
 half periods after its start, one half period after the falling step, and
 tests/test_netlist.py holds that. At tt, tests/test_ota_hand.py holds
 gain_db to the hand gain of section 4.2 (1 dB), pm_deg to the estimate of
@@ -431,6 +435,8 @@ way with the nominal bias. Every target was met.
   sweep at ss_hot (+350 mV, EN high) also failed source stepping and fell
   back to a transient operating point, which ngspice starts from the
   transient values of the sources, so that point was solved with EN low.
-  With MP3 in place no point of the run needs the fallback, but the
-  post-processing does not itself refuse a swing point solved in
-  power-down.
+  With MP3 in place no point of the run needs the fallback. The
+  post-processing refuses a swing record whose output level does not rise
+  at every point, which such a point breaks (0.94 V at point 80, then
+  2.7 uV at point 81, in the record of that run). A fallback that happened
+  to land near the swept level would not be seen.
