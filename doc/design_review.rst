@@ -511,7 +511,7 @@ or row was eased.
      - medium
      - None needed.
      - ``test_opamp_loads_unequal_tnetwork_parts_hand`` (2.2372678 pF and
-       beta 261/305 by hand)
+       beta 261/305 as hand figures)
    * - RU-5
      - A record reader that refuses NaN but takes inf or -inf passes. The
        layout netlist reader took 1e999u as an infinite length, and the

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_synth_area.py  drawn-area estimate of synth.json and synth.md by hand
+# test_synth_area.py  drawn-area estimate against hand figures
 # ---------------------------------------------------------------------------
 
 import json
