@@ -566,3 +566,12 @@ refuses a swing record whose output level does not rise at every point.
 Run on the record of that run at ss_hot, it refuses point 81 (2.7 uV after
 0.94 V), and ``tests/test_post_ota.py``
 ``test_swing_point_out_of_order_is_refused`` holds the check.
+
+A clean-clone run of ``.ci/run`` at commit b7f8eb8 failed in the fault
+stage. The builds of mis_sized_tail and tail_tied_low ran at once, and the
+kit's PCell library writes its preprocessed code to a fixed file in the
+temporary folder and removes it after loading, so one build lost the file
+(FileNotFoundError for /tmp/pnpMPA_code_pre.py). ``erisc layout`` now gives
+each klayout run a temporary folder of its own, and
+``tests/test_layout.py`` ``test_each_layout_run_has_a_temporary_folder_of_its_own``
+holds that.

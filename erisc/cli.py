@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from erisc import design as design_file
@@ -64,7 +65,12 @@ def _layout(args):
     if out.exists():
         out.unlink()
 
-    result = subprocess.run(command, env=env)
+    # The kit's PCell library writes its preprocessed code to a fixed name in
+    # the temporary folder and removes it after loading, so two layouts run at
+    # once (the planted faults are built in parallel) can delete each other's
+    # file. Each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="erisc-layout-") as scratch:
+        result = subprocess.run(command, env=dict(env, TMPDIR=scratch))
     if result.returncode != 0 or not out.is_file():
         print(f"erisc: layout of {args.cell} failed (klayout exit {result.returncode})", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # test_layout.py  klayout entry of the cell generators
 # ---------------------------------------------------------------------------
 
+import os
 import subprocess
 
 import klayout.db as db
@@ -105,3 +106,30 @@ def test_tgate_has_one_top_cell_and_every_port_label(tmp_path, rendered):
     assert sorted(found) == sorted(TGATE_PORTS)
     for port in TGATE_PORTS:
         assert any(on_metal for _, on_metal in found[port]), f"{port} label lies on no {found[port]} shape"
+
+
+# ---------------------------------------------------------------------------
+# temporary folder of each run
+# ---------------------------------------------------------------------------
+
+def test_each_layout_run_has_a_temporary_folder_of_its_own(tmp_path, monkeypatch, rendered):
+    # The kit's PCell library writes to a fixed file name in TMPDIR, so two
+    # runs at once must not share it.
+    seen = []
+
+    def fake_run(command, env):
+        folder = env["TMPDIR"]
+        assert os.path.isdir(folder)
+        seen.append(folder)
+        (tmp_path / "out.gds").write_bytes(b"")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(cli.subprocess, "run", fake_run)
+    monkeypatch.setattr(cli.tempfile, "tempdir", str(tmp_path))
+    for _ in range(2):
+        assert cli.main(["layout", str(DESIGN), "--cell", "tgate", "--netlist", str(rendered / "tgate.spice"),
+                         "--out", str(tmp_path / "out.gds")]) == 0
+
+    assert len(set(seen)) == 2
+    assert all(os.path.dirname(folder) == str(tmp_path) for folder in seen)
+    assert not any(os.path.exists(folder) for folder in seen)
