@@ -45,6 +45,10 @@ class VerifyError(Exception):
 # checks shared by the deck and the post script
 # ---------------------------------------------------------------------------
 
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def _whole(value, name, least):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise VerifyError(f"{name} {value!r} is not a number")
@@ -109,12 +113,11 @@ def render_deck(netlist, out_dir, tones_hz, fclk_hz, settle_periods, record_peri
     record_periods = _whole(record_periods, "record_periods", 2)
     tones_hz = [float(tone) for tone in tones_hz]
     check_tones(tones_hz, fclk_hz, record_periods)
-    if isinstance(amplitude, bool) or not isinstance(amplitude, (int, float)) or not 0 < amplitude < math.inf:
+    if not (_finite(amplitude) and amplitude > 0):
         raise VerifyError(f"amplitude {amplitude!r} V is not a positive finite number")
-    if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+    if not _finite(offset):
         raise VerifyError(f"offset {offset!r} V is not a finite number")
-    if shunt_ohm is not None and (isinstance(shunt_ohm, bool) or not isinstance(shunt_ohm, (int, float))
-                                  or not 0 < shunt_ohm < math.inf):
+    if shunt_ohm is not None and not (_finite(shunt_ohm) and shunt_ohm > 0):
         raise VerifyError(f"shunt {shunt_ohm!r} Ohm is not a positive finite number")
 
     text = environment().get_template(TEMPLATE).render(

@@ -101,15 +101,20 @@ VERIFY_SETUP = {
 }
 
 
-def verify_setup(folder, key=None, text=None):
-    values = dict(VERIFY_SETUP)
-    if key == "tones_hz":
-        values[key] = f"20 {text}"
-    elif key is not None:
+def setup_file(path, values, key=None, text=None):
+    """values written as 'name value' lines, with the value of key replaced by text."""
+    values = dict(values)
+    if key is not None:
         values[key] = text
-    path = folder / "fl_filter_tran_setup.txt"
     path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
     return path
+
+
+def verify_setup(folder, key=None, text=None):
+    # the first tone stays, so that a bad second tone is what is refused
+    if key == "tones_hz":
+        text = f"20 {text}"
+    return setup_file(folder / "fl_filter_tran_setup.txt", VERIFY_SETUP, key, text)
 
 
 def test_verify_setup_control_is_read(tmp_path):
@@ -229,12 +234,7 @@ OTA_SETUP = {
 
 
 def ota_setup(folder, key=None, text=None):
-    values = dict(OTA_SETUP)
-    if key is not None:
-        values[key] = text
-    path = folder / "ota_setup.txt"
-    path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
-    return path
+    return setup_file(folder / "ota_setup.txt", OTA_SETUP, key, text)
 
 
 def test_ota_setup_control_is_read(tmp_path):
