@@ -39,6 +39,13 @@ Vrst  RST 0 dc 1 pwl(0 1 0.0001875 1 0.0001875625 0)
 Vsel  SEL 0 dc 0 pwl(0 1 0.000375 1)
 Rdc   FB  INN 1e15
 
+* Every operating point starts from zero, and without a hint Newton fails
+* at every one and falls to gmin stepping. Where that fails too, ngspice's
+* transient fallback solves the point with the sources at t = 0, so with EN
+* low. Hints on the inputs and on the bias diode (0.26 to 0.35 V over the
+* corners) let each point converge directly.
+.nodeset v(inn)=0.6 v(fb)=0.6 v(ibias)=0.3
+
 .options reltol=1e-4 abstol=1e-14 vntol=1e-7
 
 .control

@@ -560,12 +560,19 @@ testbench that converged only by ngspice's transient fallback. The point was
 in the swing sweep at ss_hot (+350 mV, EN high), not in power-down. The
 transient fallback starts from the transient values of the sources, so that
 point was solved with EN low, which is where the floating tail was seen.
-With MP3 in place no point needs the fallback at any corner, but every
-point still needs dynamic gmin stepping. The ota post-processing now
-refuses a swing record whose output level does not rise at every point.
-Run on the record of that run at ss_hot, it refuses point 81 (2.7 uV after
-0.94 V), and ``tests/test_post_ota.py``
-``test_swing_point_out_of_order_is_refused`` holds the check.
+The ota post-processing now refuses a swing record whose output level does
+not rise at every point. Run on the record of that run at ss_hot, it refuses
+point 81 (2.7 uV after 0.94 V), and ``tests/test_post_ota.py``
+``test_swing_point_out_of_order_is_refused`` holds the check. MP3 alone did
+not mend the cause: every point still needed dynamic gmin stepping, and the
+check then refused the swing record of the mis_sized_tail fault run at
+ss_hot in a clean-clone CI at commit e9670b6 (2.4 uV after 0.33 V at point
+19), so the fault was not counted as caught. The testbench now gives ngspice
+a .nodeset hint (VCM on INN and FB, 0.3 V on the bias diode), with which no
+point of the four corners, schematic or extracted, nor of the two records
+that had fallen back, needs any stepping.
+``test_every_operating_point_converges_without_stepping`` fails when one
+does at tt (174 points without the hint).
 
 A clean-clone run of ``.ci/run`` at commit b7f8eb8 failed in the fault
 stage. The builds of mis_sized_tail and tail_tied_low ran at once, and the

@@ -239,7 +239,8 @@ def bench(tmp_path_factory):
                           capture_output=True, text=True, timeout=60)
     assert post.returncode == 0, post.stderr
     point = {(device, parameter): printed(run.stdout, vector(device, parameter)) for device, parameter in OPERATING_POINT}
-    return SimpleNamespace(folder=folder, deck=deck, stdout=run.stdout, post=post.stdout, point=point)
+    return SimpleNamespace(folder=folder, deck=deck, stdout=run.stdout, log=run.stdout + run.stderr,
+                           post=post.stdout, point=point)
 
 
 @pytest.fixture(scope="module")
@@ -357,6 +358,12 @@ def test_margin_follows_the_second_pole(bench, design):
     hand = hand_margin_deg(point["M2", "gm"], point["M6", "gm"], cc, x1_farad(point), element_value(bench.deck, "CL"))
     check_difference("pm_deg", printed(bench.post, "pm_deg"), hand, MARGIN_TOLERANCE_DEG)
 
+
+def test_every_operating_point_converges_without_stepping(bench):
+    # A point that falls to ngspice's transient fallback is solved with EN low.
+    steps = re.findall(r"(?m)^Note: Starting (.+)$", bench.log)
+    assert "Transient op" not in bench.log
+    assert steps == [], f"{len(steps)} operating points needed stepping, first: {steps[0]}"
 
 def test_power_down_current_follows_a_second_simulation(bench, power_down):
     check_ratio("idd_off_na", printed(bench.stdout, "idd_off_na"), power_down.pin_na,

@@ -60,6 +60,13 @@ Vrst  RST 0 dc 1 pwl(0 1 {{ n(t_release) }} 1 {{ n(t_release + edge) }} 0)
 Vsel  SEL 0 dc 0 pwl(0 1 {{ n(t_stop) }} 1)
 Rdc   FB  INN 1e15
 
+* Every operating point starts from zero, and without a hint Newton fails
+* at every one and falls to gmin stepping. Where that fails too, ngspice's
+* transient fallback solves the point with the sources at t = 0, so with EN
+* low. Hints on the inputs and on the bias diode (0.26 to 0.35 V over the
+* corners) let each point converge directly.
+.nodeset v(inn)={{ n(vcm) }} v(fb)={{ n(vcm) }} v(ibias)=0.3
+
 .options reltol=1e-4 abstol=1e-14 vntol=1e-7
 
 .control

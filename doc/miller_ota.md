@@ -430,13 +430,14 @@ way with the nominal bias. Every target was met.
 - The power-down current of six op-amps at ff_hot is about 75 nA, inside
   their 84 nA share but most of the 100 nA stretch target for the whole
   block. M6 is the largest part.
-- Every operating point of the testbench after its transient needs
-  ngspice's dynamic gmin stepping. At commit 725340e one point of the swing
-  sweep at ss_hot (+350 mV, EN high) also failed source stepping and fell
-  back to a transient operating point, which ngspice starts from the
-  transient values of the sources, so that point was solved with EN low.
-  With MP3 in place no point of the run needs the fallback. The
-  post-processing refuses a swing record whose output level does not rise
-  at every point, which such a point breaks (0.94 V at point 80, then
-  2.7 uV at point 81, in the record of that run). A fallback that happened
-  to land near the swept level would not be seen.
+- The operating points of the testbench converge directly only with the
+  hints of its .nodeset line (VCM on INN and FB, 0.3 V on IBIAS). Without
+  them every point needed gmin stepping, and at commit 725340e one point of
+  the swing sweep at ss_hot (+350 mV, EN high) also failed source stepping.
+  ngspice's transient fallback then solved it with the sources at t = 0, so
+  with EN low. The same happened in the mis_sized_tail fault run of a
+  clean-clone CI at commit e9670b6. tests/test_ota_hand.py fails when any
+  point of the tt run needs stepping, and the post-processing refuses a
+  swing record whose output level does not rise at every point. A point
+  that falls back at another corner but lands near the swept level would
+  not be seen.
