@@ -5,11 +5,11 @@
 PYTHON  ?= python3
 ERISC   ?= $(PYTHON) -m erisc
 DESIGN  := design/ecg_lpf.toml
-CELLS   := miller_ota tgate
+CELLS   := miller_ota_a miller_ota_b tgate
 SIGNOFF := signoff/ecg_lpf.toml
 TESTS   ?= tests
 
-.PHONY: all build synth netlist layout kit-rules crossings probe views-commit test test-synth signoff clean
+.PHONY: all build synth lut size netlist layout kit-rules crossings probe views-commit test test-synth signoff clean
 
 all: build kit-rules signoff
 
@@ -17,13 +17,34 @@ all: build kit-rules signoff
 # build
 # ---------------------------------------------------------------------------
 
-build: synth netlist layout
+build: synth lut size netlist layout
 
 synth:
 	$(ERISC) synth $(DESIGN) --out build/ecg_lpf
 
-netlist: synth
-	$(ERISC) netlist $(DESIGN) --out build/netlist --synth build/ecg_lpf/synth.json
+# The tables and the sizing record are files, remade when an input changes,
+# because the sizer takes minutes and a fault's copy of the build keeps them.
+TABLES := build/lut/tt/nmos.npz
+SIZED  := build/ecg_lpf/sized.json
+
+lut: $(TABLES)
+
+$(TABLES): erisc/lut.py signoff/ecg_lpf.limits.toml
+	$(ERISC) lut --out build/lut
+
+size: $(SIZED)
+
+$(SIZED): synth $(TABLES) erisc/size.py $(DESIGN)
+	@if [ -f $@ ] && cmp -s build/ecg_lpf/synth.json build/ecg_lpf/synth.sized.json \
+	    && [ $@ -nt $(TABLES) ] && [ $@ -nt erisc/size.py ] && [ $@ -nt $(DESIGN) ]; then \
+	  echo "size: $@ is up to date"; \
+	else \
+	  $(ERISC) size $(DESIGN) --out build/ecg_lpf --synth build/ecg_lpf/synth.json --lut build/lut \
+	    && cp build/ecg_lpf/synth.json build/ecg_lpf/synth.sized.json; \
+	fi
+
+netlist: size
+	$(ERISC) netlist $(DESIGN) --out build/netlist --synth build/ecg_lpf/synth.json --sized $(SIZED)
 
 layout: netlist
 	@for cell in $(CELLS); do \
@@ -40,6 +61,7 @@ kit-rules:
 views-commit: netlist
 	cp build/netlist/cells/*.spice cells/
 	cp build/netlist/benches/*.sp benches/
+	cp $(SIZED) cells/sized.json
 
 # ---------------------------------------------------------------------------
 # test and sign-off
@@ -60,10 +82,10 @@ signoff:
 	signoff run $(SIGNOFF)
 
 # Corner crossings of the first cells on extracted netlists, outside CI
-# (doc/crossings.md)
+# (doc/crossings.md). One run holds the three testbenches, because each run
+# empties its folder, and that folder is not the sign-off run's.
 crossings: build
-	signoff sim signoff/crossings.toml tgate
-	signoff sim signoff/crossings.toml ota
+	signoff sim signoff/crossings.toml tgate ota_a ota_b --out build/crossings
 
 # Simulation cost of the two-integrator probe, outside CI (doc/budget.md).
 # The extracted netlists are those of the last sign-off run.

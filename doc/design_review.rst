@@ -582,3 +582,111 @@ temporary folder and removes it after loading, so one build lost the file
 each klayout run a temporary folder of its own, and
 ``tests/test_layout.py`` ``test_each_layout_run_has_a_temporary_folder_of_its_own``
 holds that.
+
+7. Op-amp sizing
+================
+
+The op-amp order of the plan's review replaced the hand-sized miller_ota by
+``erisc size``. The cases below come from the circuit review of the first
+cells (commit 10fa5a9, schematic, tt unless named), from a transistor-level
+preview of the whole core with the hand-sized cells (noise-bounded
+capacitors of commit 725340e, ideal clocks, an ideal IBIAS on every op-amp,
+400 + 400 periods), and from the sizing work itself. The first two sets were
+review runs outside the project and are quoted, not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-45
+     - The filter response does not bound the op-amp current. With IBIAS cut
+       from 0.1 uA to 12.5 nA every tone of the preview moved by less than
+       0.01 dB at tt and ss_cold and by less than 0.05 dB at ff_hot, and THD
+       did not change. At 3.1 nA ff_hot lost 0.1 to 0.4 dB, because the
+       gain fell to 50 dB there.
+     - medium
+     - The sizer minimises the supply current. The gain target is set by
+       the finite-gain shift of the edge, (k1 + k2) / A for each section
+       with k the switched-to-integrating ratios of synthesis, held below
+       0.5 % of the edge, and by the 60 dB floor.
+     - ota_X_gain; ``tests/test_size.py`` (the shift against the
+       ideal-switch deck at 60.3 dB)
+   * - DR-46
+     - What binds the current is the ota rows and the wake. The in-reset
+       wake of the preview core to 10 mV grew as 1 / IBIAS: 5.5 us at
+       0.1 uA, 34.5 us at 12.5 nA and 65.2 us at 6.25 nA (ss_cold), mostly
+       the slew of the Miller capacitor by about 1 V out of power-down.
+     - high
+     - The ota testbench measures the wake from EN with the reset closed,
+       at the low end of the bias range, against 20 us, the op-amp's share
+       of the 50 us wake row. The sizer predicts it (bias gates, the fall
+       of x1, the slew of Cc and the linear tail).
+     - ota_X_wake
+   * - DR-47
+     - The ideal 0.1 uA source hid the bias spread. With 0.07 uA at ss_hot
+       GBW was 314.8 kHz and settling 10.09 us, and the current left the
+       1.40 to 1.58 uA window at both ends (1.047 uA at ss_hot with
+       0.07 uA, 2.056 uA at ff_hot with 0.14 uA).
+     - high
+     - The design file gives IBIAS from 17.9 to 32.8 nA (a hand estimate of
+       the rppd reference), and each row runs at the end that bounds it:
+       GBW, settling and wake at the low end, phase margin and the absolute
+       current at the high end. The window row checks the sizer's
+       prediction at tt, and the mirror ratio is held at every corner.
+     - ota_X_gbw, ota_X_settle, ota_X_wake, ota_X_pm, ota_X_idd,
+       ota_X_idd_window, ota_X_idd_ratio
+   * - DR-48
+     - The in-band noise of the hand-sized op-amp in unity feedback with
+       4 pF was 95.3 uVrms over 0.1 to 125 Hz, twice the filter's kT/C
+       floor, from the 1.6/0.5 um mirror (27.8 uVrms at 6.4/2 um).
+     - high
+     - The sizer holds each group's noise at the filter input, each member
+       through its own flicker and white noise gains, with the folded
+       sampled noise of Cc, against its share of the 129 uVrms kT/C noise
+       of synthesis.
+     - ota_X_noise
+   * - DR-49
+     - Input offset sigma of the hand-sized op-amp was 4.39 mV over 30
+       mismatch samples, 1.56 mV with M3/M4 matched.
+     - medium
+     - The sizer predicts the sigma from the kit's Pelgrom coefficients and
+       holds it below 3 mV, and the layout draws M1/M2 and M3/M4 in common
+       centroid with dummies.
+     - ota_X_offset (20 samples at tt)
+   * - DR-50
+     - Phase margin at ff_hot with 0.14 uA was 63.9 deg at 4 pF and 51.6 deg
+       at 8 pF, and extraction took 2.2 deg more.
+     - high
+     - The margin row runs at the high bias end with the group's full load,
+       and the sizer keeps an allowance for the model and for the layout.
+     - ota_X_pm
+   * - DR-51
+     - At ff_hot the low-voltage NMOS leaks about a tenth of its current at
+       VGS = 0, because a one-finger diode at 17.9 to 32.8 nA sits at
+       VGS = 0.06 to 0.09 V. Group a of the hand case (a tail of nine
+       fingers at 5.66 um) drew 42.3 nA in power-down at ff_hot with the
+       tail tied to VDD, against the 14 nA share.
+     - high
+     - MN3 (EN) under M5 and MP4 (ENB) above M6 stack with the off devices;
+       the middle node rises and the upper device sees a negative VGS. A
+       10-finger tail at ff_hot leaks 4.7 nA in place of 52.6 nA. The sized
+       groups draw 6.7 and 6.2 nA at ff_hot after extraction.
+     - ota_X_idd_off; ``tests/test_size.py`` (stacked leakage against
+       ngspice)
+   * - DR-52
+     - The ota testbench opens the charge-transfer loop with a voltage
+       source between OUT and the feedback capacitor, so the network is
+       driven by the source and the op-amp's output impedance enters the
+       loop it reads. A loop model that loads OUT with the network read
+       GBW up to 20 % above the testbench, and the capacitor corners move
+       Cc by 10 % either way, which the tables do not carry.
+     - medium
+     - The sizer solves the four nodes with the source in place and scales
+       Cc by the corner (0.9 at bcs, 1.1 at wcs). Its remaining errors are
+       kept as stated allowances in the design file.
+     - ``tests/test_size.py`` (prediction against the testbench at tt)

@@ -12,14 +12,16 @@ from pathlib import Path
 
 from erisc import design as design_file
 from erisc import kitrules
+from erisc import lut
 from erisc import netlist
+from erisc import size
 from erisc import synth
 
 LAYOUT_MAIN = Path(__file__).parent / "layout" / "main.py"
 
 
 def _netlist(args):
-    for path in netlist.render_all(args.design, args.out, args.synth):
+    for path in netlist.render_all(args.design, args.out, args.synth, args.sized):
         print(f"wrote {path}")
     return 0
 
@@ -53,11 +55,12 @@ def klayout_call(cell, schematic, out):
 
 
 def _layout(args):
+    # A cell is known by its rendered netlist (miller_ota_a, a group of the
+    # op-amp sizer) or by its table in the design file.
     design = design_file.load(args.design)
-    design_file.cell(design, args.cell)
-
     schematic = Path(args.netlist or f"build/netlist/cells/{args.cell}.spice")
     if not schematic.is_file():
+        design_file.cell(design, args.cell)
         raise design_file.DesignError(f"{schematic}: no rendered netlist (run 'erisc netlist' first)")
     out = Path(args.out or f"build/gds/{args.cell}.gds")
     command, env = klayout_call(args.cell, schematic, out)
@@ -82,6 +85,28 @@ def _kit_rules(args):
     return kitrules.check(args.gds)
 
 
+def _size(args):
+    try:
+        path = size.write(args.design, args.out, args.synth, args.limits, args.lut)
+    except size.SizeError as error:
+        print(f"erisc: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {path}")
+    return 0
+
+
+def _lut(args):
+    command = f"python3 -m erisc lut --limits {args.limits} --out {args.out} --jobs {args.jobs}"
+    try:
+        paths = lut.build(args.limits, args.out, args.jobs, command=command)
+    except lut.LutError as error:
+        print(f"erisc: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="erisc", description="switched-capacitor filter sizing and build")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,6 +120,7 @@ def main(argv=None):
     render.add_argument("design")
     render.add_argument("--out", default="build/netlist")
     render.add_argument("--synth", help="synthesis record to read (default: build/<filter name>/synth.json)")
+    render.add_argument("--sized", help="sizing record to read (default: build/<filter name>/sized.json)")
     render.set_defaults(run=_netlist)
 
     layout = commands.add_parser("layout", help="lay out one cell under klayout -zz")
@@ -107,6 +133,20 @@ def main(argv=None):
     rules = commands.add_parser("kit-rules", help="check LU.b and wide-metal spacing on GDS files")
     rules.add_argument("gds", nargs="+")
     rules.set_defaults(run=_kit_rules)
+
+    sizer = commands.add_parser("size", help="size the op-amp groups from synthesis and the gm/ID tables")
+    sizer.add_argument("design")
+    sizer.add_argument("--out", help="output folder (default: build/<filter name>)")
+    sizer.add_argument("--synth", help="synthesis record to read (default: build/<filter name>/synth.json)")
+    sizer.add_argument("--limits", default="signoff/ecg_lpf.limits.toml")
+    sizer.add_argument("--lut", help="table folder (default: the design file's size.lut)")
+    sizer.set_defaults(run=_size)
+
+    tables = commands.add_parser("lut", help="sweep gm/ID tables of the low-voltage MOSFETs in ngspice")
+    tables.add_argument("--limits", default="signoff/ecg_lpf.limits.toml")
+    tables.add_argument("--out", default="build/lut")
+    tables.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
+    tables.set_defaults(run=_lut)
 
     args = parser.parse_args(argv)
     try:

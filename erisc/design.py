@@ -13,21 +13,17 @@ KNOWN_KITS = ("ihp-sg13g2",)
 # expected keys
 # ---------------------------------------------------------------------------
 
-# [synth] is optional here, because synth.settings checks it against its own
-# table and a netlist rendered from a synthesis record does not read it.
+# [synth] and [size] are optional here, because synth.settings and size check
+# them against their own tables and a netlist rendered from the records does
+# not read them.
 TABLES          = ("filter", "cell")
-OPTIONAL_TABLES = ("synth",)
+OPTIONAL_TABLES = ("synth", "size")
 FILTER_KEYS     = ("name", "kit", "order", "f3db_hz", "fclk_hz", "vdd", "vcm")
 DEVICE_KEYS     = {"w", "l", "ng"}
 
 # Every cell, its values and its devices, as the cell templates, the benches
 # and the layout rows name them.
 CELLS = {
-    "miller_ota": {
-        "values":  ("cc_w", "cc_l", "ibias_ua"),
-        "devices": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8",
-                    "MP1", "MP2", "MP3", "MN1", "MN2", "MIN", "MIP"),
-    },
     "tgate": {
         "values":  (),
         "devices": ("MN", "MP"),

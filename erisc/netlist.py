@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 
 from erisc import design as design_file
+from erisc import sized
 from erisc.templating import TEMPLATES, environment
 
 
@@ -59,21 +60,55 @@ def _synthesis(design, synth_path):
         raise design_file.DesignError(f"{synth_path}: not a readable synthesis record ({error})") from None
 
 
-def render_all(design_path, out_dir, synth_path=None):
+# Templates rendered once for each op-amp group of the sizing record, under
+# the name that the group gives.
+GROUPED = {
+    "cells/miller_ota.spice.j2": "{cell}.spice",
+    "benches/ota.sp.j2":         "ota_{name}.sp",
+    "benches/ota_offset.sp.j2":  "ota_offset_{name}.sp",
+}
+
+
+def _sizing(design, sized_path, record):
+    sized_path = Path(sized_path or f"build/{design['filter']['name']}/sized.json")
+    opamps = record.get("opamps") if isinstance(record, dict) else None
+    if not isinstance(opamps, dict) or not opamps:
+        raise design_file.DesignError("synthesis record has no op-amps")
+    sizing = sized.load(sized_path, opamps=list(opamps))
+
+    # A sizing record of an older synthesis would render stale loads.
+    for group in sizing["groups"]:
+        members = {name: opamp_worst({"opamps": {name: opamps[name]}}) for name in group["members"]}
+        expected = {"load_pf": max(entry["load_pf"] for entry in members.values()),
+                    "beta_min": min(entry["beta_min"] for entry in members.values())}
+        for key, value in expected.items():
+            if not math.isclose(group[key], value, rel_tol=1e-6):
+                raise design_file.DesignError(
+                    f"{sized_path}: group {group['name']} has {key} {group[key]:g}, and the synthesis record "
+                    f"gives {value:g} for its members (run 'erisc size' again)")
+    return sizing, sized_path
+
+
+def render_all(design_path, out_dir, synth_path=None, sized_path=None):
     """Render every cell and testbench template; return the written paths.
 
-    The op-amp testbench takes its load and feedback factor from the
-    synthesis record, synth_path or else build/<name>/synth.json.
+    The op-amp cell and its testbench are rendered for each group of the
+    sizing record (sized_path or else build/<name>/sized.json), and each
+    testbench takes the largest load and smallest feedback factor of its
+    group.
     """
     design = design_file.load(design_path)
-    opamp = opamp_worst(_synthesis(design, synth_path))
+    record = _synthesis(design, synth_path)
+    opamp_worst(record)
+    sizing, sized_path = _sizing(design, sized_path, record)
 
     # The ota testbench samples onto Cs = Cf (1 - beta) / beta, at the four
     # digits it prints beta with, so beta_min must stay below 1 there.
-    if float(f"{opamp['beta_min']:.4f}") >= 1:
-        raise design_file.DesignError(
-            f"synthesis record: beta_min {opamp['beta_min']!r} of {opamp['beta_opamp']} "
-            "leaves the ota testbench no sampling capacitor")
+    for group in sizing["groups"]:
+        if float(f"{group['beta_min']:.4f}") >= 1:
+            raise design_file.DesignError(
+                f"sizing record: beta_min {group['beta_min']!r} of {group['beta_opamp']} "
+                "leaves the ota testbench no sampling capacitor")
     env = environment(TEMPLATES)
     env.filters["um"] = _um
     written = []
@@ -81,22 +116,29 @@ def render_all(design_path, out_dir, synth_path=None):
         target = Path(out_dir) / kind
         target.mkdir(parents=True, exist_ok=True)
         for template_path in sorted((TEMPLATES / kind).glob(f"*{suffix}.j2")):
-            name = template_path.name[: -len(".j2")]
-            source = f"erisc/templates/{kind}/{template_path.name}"
-            try:
-                template = env.get_template(f"{kind}/{template_path.name}")
-                text = template.render(
-                    design=design,
-                    cells=design["cell"],
-                    filter=design["filter"],
-                    opamp=opamp,
-                    source=source,
-                    design_file=Path(design_path).as_posix(),
-                )
-            except jinja2.TemplateSyntaxError as error:
-                raise design_file.DesignError(f"{source}, line {error.lineno}: {error.message}") from None
-            except jinja2.TemplateError as error:
-                raise design_file.DesignError(f"{source}: {error}") from None
-            (target / name).write_text(text)
-            written.append(target / name)
+            key = f"{kind}/{template_path.name}"
+            source = f"erisc/templates/{key}"
+            if key in GROUPED:
+                jobs = [(GROUPED[key].format(**group), group) for group in sizing["groups"]]
+            else:
+                jobs = [(template_path.name[: -len(".j2")], None)]
+            for name, group in jobs:
+                try:
+                    template = env.get_template(key)
+                    text = template.render(
+                        design=design,
+                        cells=design["cell"],
+                        filter=design["filter"],
+                        group=group,
+                        sizing=sizing,
+                        source=source,
+                        design_file=Path(design_path).as_posix(),
+                        sized_file=Path(sized_path).as_posix(),
+                    )
+                except jinja2.TemplateSyntaxError as error:
+                    raise design_file.DesignError(f"{source}, line {error.lineno}: {error.message}") from None
+                except jinja2.TemplateError as error:
+                    raise design_file.DesignError(f"{source}: {error}") from None
+                (target / name).write_text(text)
+                written.append(target / name)
     return written

@@ -12,7 +12,7 @@ from erisc.post import probe as post
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP = ROOT / "probe" / "loop.sp"
-CELLS = ("miller_ota.spice", "tgate.spice")
+CELLS = ("miller_ota_a.spice", "tgate.spice")
 
 DECK = "probe.sp"
 
@@ -149,7 +149,7 @@ def run(out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erisc.probe", description="simulation cost probe of a two-integrator loop")
-    parser.add_argument("--netlists", required=True, help="folder holding miller_ota.spice and tgate.spice")
+    parser.add_argument("--netlists", required=True, help="folder holding miller_ota_a.spice and tgate.spice")
     parser.add_argument("--variant", required=True, choices=sorted(VARIANTS))
     parser.add_argument("--periods", required=True, type=int, help="clock periods to simulate")
     parser.add_argument("--out", required=True, help="run folder, one per run")

@@ -1,10 +1,13 @@
 fl_probe two-integrator switched-capacitor loop for the simulation cost probe
 * ---------------------------------------------------------------------------
-* loop.sp  damped Fleischer-Laker biquad of miller_ota and tgate cells
+* loop.sp  damped Fleischer-Laker biquad of miller_ota_a and tgate cells
 * ---------------------------------------------------------------------------
 * The runner (erisc/probe.py) puts the kit models, the two cell netlists and
 * the parameters periods and edge above this body, and the options, saves and
 * .control block below it. Node CM is the analog ground.
+*
+* The op-amp is miller_ota_a, the group that serves the integrators of
+* sections 1 and 2, fed at the nominal bias of its sizing.
 
 * clock and signal
 .param fclk      = 8000
@@ -28,8 +31,8 @@ Vdd  VDD 0 1.2
 Vss  VSS 0 0
 Vcm  CM  0 0.6
 Ven  EN  0 1.2
-Ib1  0   IB1 0.1u
-Ib2  0   IB2 0.1u
+Ib1  0   IB1 25n
+Ib2  0   IB2 25n
 Vin  IN  CM  sin(0 {amplitude} {ftone})
 
 * P1 is high from each period's start, so every switched capacitor has a DC
@@ -44,7 +47,7 @@ Vp2b P2B 0 pulse(1.2 0   {period / 2 - edge} {edge} {edge} {width}              
 * integrator 1: G from IN (P1 sample), C from V2 (P2, inverting)
 * ---------------------------------------------------------------------------
 
-Xop1 CM X1 V1 IB1 EN VDD VSS miller_ota
+Xop1 CM X1 V1 IB1 EN VDD VSS miller_ota_a
 
 XD1 X1 V1 cap_cmim w=5.77u l=5.77u
 XD2 X1 V1 cap_cmim w=5.77u l=5.77u
@@ -73,7 +76,7 @@ XC2  CR  CL cap_cmim w=5.77u l=5.77u
 * integrator 2: A from V1 (P1 sample), damping F from V2 (P2, inverting)
 * ---------------------------------------------------------------------------
 
-Xop2 CM X2 V2 IB2 EN VDD VSS miller_ota
+Xop2 CM X2 V2 IB2 EN VDD VSS miller_ota_a
 
 XB1 X2 V2 cap_cmim w=5.77u l=5.77u
 XB2 X2 V2 cap_cmim w=5.77u l=5.77u

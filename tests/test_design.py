@@ -27,7 +27,8 @@ def _edit(path, old, new):
 def test_design_loads():
     design = design_file.load(DESIGN)
     assert design["filter"]["kit"] == "ihp-sg13g2"
-    assert "M5" in design["cell"]["miller_ota"]["devices"]
+    assert sorted(design["cell"]) == ["tgate"]
+    assert sorted(design["cell"]["tgate"]["devices"]) == ["MN", "MP"]
 
 
 def test_missing_file(tmp_path):
@@ -53,7 +54,7 @@ def test_unknown_kit(design_copy):
 
 
 def test_unknown_device_key(design_copy):
-    _edit(design_copy, "M5   = { w", "M5   = { width = 1.0, w")
+    _edit(design_copy, "MP = { w", "MP = { width = 1.0, w")
     with pytest.raises(design_file.DesignError, match="unknown keys"):
         design_file.load(design_copy)
 
@@ -138,18 +139,27 @@ MN = { w = 0.3, l = 0.5, ng = 1 }
 MP = { w = 0.3, l = 0.5, ng = 1 }
 """
 
+# The op-amp table as the design file held it before the sizer took over.
+OLD_OPAMP_TABLE = """[cell.miller_ota]
+cc_w     = 20.0
+cc_l     = 20.0
+ibias_ua = 0.1
+
+[cell.miller_ota.devices]
+M1   = { w = 3.0,  l = 4.0,  ng = 2 }
+M2   = { w = 3.0,  l = 4.0,  ng = 2 }
+
+"""
+
 
 @pytest.mark.parametrize("old, new, message", [
     # missing
-    ("M5   = { w = 0.96, l = 8.0,  ng = 1 }\n", "", r"cell.miller_ota.devices: missing key 'M5'$"),
-    ("MIP  = { w = 1.0,  l = 0.13, ng = 1 }\n", "", r"cell.miller_ota.devices: missing key 'MIP'$"),
+    ("MN = { w = 0.3, l = 0.5, ng = 1 }\n", "", r"cell.tgate.devices: missing key 'MN'$"),
     ("MP = { w = 0.3, l = 0.5, ng = 1 }\n", "", r"cell.tgate.devices: missing key 'MP'$"),
-    ("cc_w     = 20.0\n", "", r"cell.miller_ota: missing key 'cc_w'$"),
-    ("cc_l     = 20.0\n", "", r"cell.miller_ota: missing key 'cc_l'$"),
-    ("ibias_ua = 0.1\n", "", r"cell.miller_ota: missing key 'ibias_ua'$"),
     ("vdd     = 1.2\n", "", r"filter: missing key 'vdd'$"),
     ("order   = 6\n", "", r"filter: missing key 'order'$"),
-    (TGATE_TABLE, "", r"cell: missing key 'tgate'$"),
+    (TGATE_TABLE, "[cell]\n", r"cell: missing key 'tgate'$"),
+    (TGATE_TABLE, "", r"missing key 'cell'$"),
     (TGATE_TABLE, "[cell.tgate]\n", r"cell.tgate: missing key 'devices'$"),
 
     # not a table
@@ -158,16 +168,22 @@ MP = { w = 0.3, l = 0.5, ng = 1 }
     ("MN = { w = 0.3, l = 0.5, ng = 1 }", "MN = 0.3", r"cell.tgate.devices.MN: expected a table, got 0.3$"),
 
     # mistyped or unknown
-    ("ibias_ua = 0.1", "ibias_uA = 0.1", r"cell.miller_ota: unknown keys \['ibias_uA'\] \(missing ibias_ua\)$"),
-    ("cc_w     = 20.0", "cc_W     = 20.0", r"cell.miller_ota: unknown keys \['cc_W'\] \(missing cc_w\)$"),
-    ("M5   = {", "m5   = {", r"cell.miller_ota.devices: unknown keys \['m5'\] \(missing M5\)$"),
+    (TGATE_TABLE, "[cell.tgate]\ndevice = {}\n", r"cell.tgate: unknown keys \['device'\] \(missing devices\)$"),
+    ("MP = {", "mp = {", r"cell.tgate.devices: unknown keys \['mp'\] \(missing MP\)$"),
     ("MN = {", "Mn = {", r"cell.tgate.devices: unknown keys \['Mn'\] \(missing MN\)$"),
+    ("MP = { w = 0.3, l = 0.5, ng = 1 }", "MP = { w = 0.3, l = 0.5, ng = 1 }\nMX = { w = 0.3, l = 0.5, ng = 1 }",
+     r"cell.tgate.devices: unknown keys \['MX'\]$"),
     ("[cell.tgate.devices]", "[cell.tgat.devices]", r"cell: unknown keys \['tgat'\] \(missing tgate\)$"),
     ("[cell.tgate.devices]", "[cell.bias_gen]\nibias_ua = 0.1\n\n[cell.tgate.devices]",
      r"cell: unknown keys \['bias_gen'\]$"),
-    ("ibias_ua = 0.1", "ibias_ua = 0.1\nibias_na = 100.0", r"cell.miller_ota: unknown keys \['ibias_na'\]$"),
+    ("[cell.tgate.devices]", "[cell.tgate]\nibias_na = 25.0\n\n[cell.tgate.devices]",
+     r"cell.tgate: unknown keys \['ibias_na'\]$"),
+    ("[cell.tgate.devices]", OLD_OPAMP_TABLE + "[cell.tgate.devices]", r"cell: unknown keys \['miller_ota'\]$"),
+    ("[cell.tgate.devices]", "[cell.miller_ota_a]\ncc_w = 30.0\n\n[cell.tgate.devices]",
+     r"cell: unknown keys \['miller_ota_a'\]$"),
     ("f3db_hz = 125.0", "f3dB_hz = 125.0", r"filter: unknown keys \['f3dB_hz'\] \(missing f3db_hz\)$"),
     ("[synth]", "[synthesis]", r": unknown keys \['synthesis'\]$"),
+    ("[size]", "[sizing]", r": unknown keys \['sizing'\]$"),
     ("[filter]", "[filters]", r": unknown keys \['filters'\] \(missing filter\)$"),
 ])
 def test_design_tables(design_copy, old, new, message):
@@ -177,9 +193,64 @@ def test_design_tables(design_copy, old, new, message):
 
 
 def test_missing_devices_table(design_copy):
-    _drop_table(design_copy, "[cell.miller_ota.devices]")
-    with pytest.raises(design_file.DesignError, match=r"cell.miller_ota: missing key 'devices'$"):
+    _drop_table(design_copy, "[cell.tgate.devices]")
+    with design_copy.open("a") as stream:
+        stream.write("\n[cell.tgate]\n")
+    with pytest.raises(design_file.DesignError, match=r"cell.tgate: missing key 'devices'$"):
         design_file.load(design_copy)
+
+
+# ---------------------------------------------------------------------------
+# optional tables
+# ---------------------------------------------------------------------------
+
+def _drop_optional(path, header):
+    """The design file without one top table, from its header to the next table or ruled title."""
+    lines = path.read_text().splitlines(keepends=True)
+    start = lines.index(header + "\n")
+    end = start + 1
+    while end < len(lines) and not lines[end].startswith(("[", "# ---")):
+        end += 1
+    path.write_text("".join(lines[:start] + lines[end:]))
+
+
+def test_size_table_is_read_through():
+    design = design_file.load(DESIGN)
+    assert design["size"]["ibias_na"] == [17.9, 25.0, 32.8]
+    assert design["size"]["groups_max"] == 2
+
+
+@pytest.mark.parametrize("header", ["[size]", "[synth]"])
+def test_optional_table_may_be_left_out(design_copy, header):
+    _drop_optional(design_copy, header)
+    name = header.strip("[]")
+    design = design_file.load(design_copy)
+    assert name not in design
+    assert sorted(design["cell"]) == ["tgate"]
+
+
+def test_both_optional_tables_may_be_left_out(design_copy):
+    _drop_optional(design_copy, "[size]")
+    _drop_optional(design_copy, "[synth]")
+    assert sorted(design_file.load(design_copy)) == ["cell", "filter"]
+
+
+# The reader leaves the keys of [size] to the sizer, so a stray key there
+# is not refused here.
+def test_size_keys_are_left_to_the_sizer(design_copy):
+    _edit(design_copy, "groups_max          = 2", "groups_max          = 2\ngroups_most         = 3")
+    assert design_file.load(design_copy)["size"]["groups_most"] == 3
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell.miller_ota = { cc_w = 20.0 }\n", r"cell: unknown keys \['miller_ota'\]$"),
+    ("miller_ota = { cc_w = 20.0 }\n", r": unknown keys \['miller_ota'\]$"),
+])
+def test_stray_opamp_key_refused(tmp_path, text, message):
+    path = tmp_path / "stray.toml"
+    path.write_text(text + DESIGN.read_text())
+    with pytest.raises(design_file.DesignError, match=message):
+        design_file.load(path)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -251,10 +322,10 @@ def test_module_entry_exit_code(tmp_path):
     assert "no such design file" in result.stderr
 
 
-@pytest.mark.parametrize("value", ["0.0", "-0.1", '"0.1"'])
+@pytest.mark.parametrize("value", ["0.0", "-0.3", '"0.3"'])
 def test_cell_value_must_be_positive(design_copy, value):
-    _edit(design_copy, "ibias_ua = 0.1", f"ibias_ua = {value}")
-    with pytest.raises(design_file.DesignError, match="cell.miller_ota.ibias_ua"):
+    _edit(design_copy, "MP = { w = 0.3,", f"MP = {{ w = {value},")
+    with pytest.raises(design_file.DesignError, match=r"cell.tgate.devices.MP.w: expected a positive number"):
         design_file.load(design_copy)
 
 
@@ -265,12 +336,13 @@ def test_cell_value_must_be_positive(design_copy, value):
 # TOML reads nan and inf as floats, and each of these rendered a netlist
 # (l=nanu, dc nan, w=infu) or ended in a traceback before it was refused.
 @pytest.mark.parametrize("old, new, message", [
-    ("M1   = { w = 3.0,  l = 4.0,", "M1   = { w = 3.0,  l = nan,",
-     r"cell.miller_ota.devices.M1.l: expected a finite number, got nan$"),
-    ("M1   = { w = 3.0,", "M1   = { w = nan,", r"cell.miller_ota.devices.M1.w: expected a finite number, got nan$"),
-    ("M1   = { w = 3.0,", "M1   = { w = inf,", r"cell.miller_ota.devices.M1.w: expected a finite number, got inf$"),
-    ("ibias_ua = 0.1", "ibias_ua = nan", r"cell.miller_ota.ibias_ua: expected a finite number, got nan$"),
-    ("cc_w     = 20.0", "cc_w     = +inf", r"cell.miller_ota.cc_w: expected a finite number, got inf$"),
+    ("MN = { w = 0.3, l = 0.5,", "MN = { w = 0.3, l = nan,",
+     r"cell.tgate.devices.MN.l: expected a finite number, got nan$"),
+    ("MN = { w = 0.3,", "MN = { w = nan,", r"cell.tgate.devices.MN.w: expected a finite number, got nan$"),
+    ("MN = { w = 0.3,", "MN = { w = inf,", r"cell.tgate.devices.MN.w: expected a finite number, got inf$"),
+    ("MP = { w = 0.3, l = 0.5,", "MP = { w = 0.3, l = -nan,",
+     r"cell.tgate.devices.MP.l: expected a finite number, got nan$"),
+    ("MP = { w = 0.3,", "MP = { w = +inf,", r"cell.tgate.devices.MP.w: expected a finite number, got inf$"),
     ("vdd     = 1.2", "vdd     = inf", r"filter.vdd: expected a finite number, got inf$"),
     ("vcm     = 0.6", "vcm     = -inf", r"filter.vcm: expected a finite number, got -inf$"),
     ("f3db_hz = 125.0", "f3db_hz = nan", r"filter.f3db_hz: expected a finite number, got nan$"),
@@ -312,8 +384,11 @@ def test_prototype_refuses_what_is_not_a_number(edge, clock):
 
 @pytest.mark.parametrize("old, new, message", [
     ("vdd     = 1.2", "vdd     = true", r"filter.vdd: expected a positive number, got True$"),
-    ("ibias_ua = 0.1", "ibias_ua = true", r"cell.miller_ota.ibias_ua: expected a positive number, got True$"),
-    ("M1   = { w = 3.0,", "M1   = { w = true,", r"cell.miller_ota.devices.M1.w: expected a positive number, got True$"),
+    ("MN = { w = 0.3, l = 0.5,", "MN = { w = 0.3, l = true,",
+     r"cell.tgate.devices.MN.l: expected a positive number, got True$"),
+    ("MP = { w = 0.3,", "MP = { w = false,", r"cell.tgate.devices.MP.w: expected a positive number, got False$"),
+    ("MN = { w = 0.3, l = 0.5, ng = 1 }", "MN = { w = 0.3, l = 0.5, ng = true }",
+     r"cell.tgate.devices.MN.ng: expected a whole number >= 1, got True$"),
 ])
 def test_design_boolean_for_a_number(design_copy, old, new, message):
     _edit(design_copy, old, new)
@@ -329,20 +404,21 @@ def test_synth_boolean_for_a_number(design_copy):
 
 @pytest.mark.parametrize("command", ["synth", "netlist"])
 def test_cli_refuses_a_number_not_finite(design_copy, tmp_path, command):
-    _edit(design_copy, "ibias_ua = 0.1", "ibias_ua = nan")
+    _edit(design_copy, "MN = { w = 0.3,", "MN = { w = nan,")
     result = subprocess.run([sys.executable, "-m", "erisc", command, str(design_copy),
                              "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
-    assert result.stderr == "erisc: cell.miller_ota.ibias_ua: expected a finite number, got nan\n"
+    assert result.stderr == "erisc: cell.tgate.devices.MN.w: expected a finite number, got nan\n"
     assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("vcm     = 0.6", "vcm     = 1.5", "filter.vcm: 1.5 V is not below vdd (1.2 V)"),
-    ("M5   = { w = 0.96, l = 8.0,  ng = 1 }\n", "", "cell.miller_ota.devices: missing key 'M5'"),
-    ("cc_w     = 20.0\n", "", "cell.miller_ota: missing key 'cc_w'"),
+    ("MN = { w = 0.3, l = 0.5, ng = 1 }\n", "", "cell.tgate.devices: missing key 'MN'"),
+    (TGATE_TABLE, "[cell.tgate]\n", "cell.tgate: missing key 'devices'"),
     (TGATE_TABLE, "[cell]\ntgate = 3\n", "cell.tgate: expected a table, got 3"),
-    ("ibias_ua = 0.1", "ibias_uA = 0.1", "cell.miller_ota: unknown keys ['ibias_uA'] (missing ibias_ua)"),
+    ("MP = {", "Mp = {", "cell.tgate.devices: unknown keys ['Mp'] (missing MP)"),
+    ("[cell.tgate.devices]", OLD_OPAMP_TABLE + "[cell.tgate.devices]", "cell: unknown keys ['miller_ota']"),
 ])
 def test_cli_design_refused(design_copy, tmp_path, old, new, message):
     _edit(design_copy, old, new)

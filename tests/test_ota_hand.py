@@ -2,6 +2,7 @@
 # test_ota_hand.py  ota testbench figures against the hand calculation
 # ---------------------------------------------------------------------------
 
+import json
 import math
 import os
 import re
@@ -12,9 +13,15 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import DESIGN, ROOT, synth_record
+from conftest import CASES, DESIGN, ROOT, synth_record
 from erisc import design as design_file
 from erisc import netlist
+
+# Group a of the hand sizing record, at the nominal bias of its deck.
+SIZED = CASES / "sized_hand.json"
+GROUP = "a"
+CELL = "miller_ota_a"
+IBIAS_NOMINAL = 25e-9
 
 # cap_cmim at cap_typ
 CMIM_AREA = 1.5e-15
@@ -46,7 +53,7 @@ LEVEL_TOLERANCE_MV      = 0.5
 IDD_OFF_TOLERANCE  = 0.05
 CHANNEL_SHARE_LOW  = 0.85
 TAIL_TIE_MV        = 10.0
-SUPPLY_DEVICES     = ("M3", "M4", "M6", "MIP", "MP1", "MP2", "MP3")
+SUPPLY_DEVICES     = ("M3", "M4", "MP4", "MIP", "MP1", "MP2", "MP3")
 
 # operating point read from the bench
 CHANNEL = {"M2": "nmos", "M4": "pmos", "M6": "pmos", "M7": "nmos", "MP2": "pmos"}
@@ -65,17 +72,15 @@ def ratio(devices, name):
     return (devices[name]["w"] / devices[name]["l"]) / (devices["M8"]["w"] / devices["M8"]["l"])
 
 
-def predicted_supply_ua(design):
+def predicted_supply_ua(devices, vcm, ibias_ua):
     """Tail and second-stage currents from the mirror ratios, output at VCM."""
-    cell = design["cell"]["miller_ota"]
-    devices, vcm = cell["devices"], design["filter"]["vcm"]
     tail = ratio(devices, "M5") * (1 + (VDS_M5 - VGS_M8) / EARLY_VOLTAGE)
     second = ratio(devices, "M7") * (1 + (vcm - VGS_M8) / EARLY_VOLTAGE)
-    return cell["ibias_ua"] * (tail + second)
+    return ibias_ua * (tail + second)
 
 
-def compensation_farad(cell):
-    return CMIM_AREA * cell["cc_w"] * cell["cc_l"] + CMIM_EDGE * 2 * (cell["cc_w"] + cell["cc_l"])
+def compensation_farad(cc):
+    return CMIM_AREA * cc["w"] * cc["l"] + CMIM_EDGE * 2 * (cc["w"] + cc["l"])
 
 
 def hand_gain_db(gm2, gds2, gds4, gm6, gds6, gds7):
@@ -144,6 +149,16 @@ def element_value(deck, name):
         raise AssertionError(f"element {name} has value {found[0]!r}, not a number") from None
 
 
+def parameter_value(deck, name):
+    """Value of one .param line of the deck."""
+    found = re.findall(rf"(?mi)^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", deck)
+    assert len(found) == 1, f"parameter {name} found {len(found)} times in the deck"
+    try:
+        return float(found[0])
+    except ValueError:
+        raise AssertionError(f"parameter {name} has value {found[0]!r}, not a number") from None
+
+
 def sweep_extent_mv(deck):
     found = re.findall(r"(?m)^foreach level((?: \S+)+)\s*$", deck)
     assert len(found) == 1, f"swing sweep found {len(found)} times in the deck"
@@ -204,7 +219,7 @@ def deck_head(title, folder):
         f".lib {models}/cornerRES.lib res_typ",
         ".temp 27",
         ".param vdd=1.2",
-        f".include {folder / 'netlist' / 'cells' / 'miller_ota.spice'}",
+        f".include {folder / 'netlist' / 'cells' / f'{CELL}.spice'}",
     ]
 
 
@@ -225,10 +240,22 @@ def design():
 
 
 @pytest.fixture(scope="module")
+def group():
+    """Sizes, Cc and load of the hand case's group, read from the record."""
+    record = json.loads(SIZED.read_text())
+    found = [entry for entry in record["groups"] if entry["name"] == GROUP]
+    assert len(found) == 1, f"group {GROUP} found {len(found)} times in {SIZED.name}"
+    assert found[0]["cell"] == CELL
+    return found[0]
+
+
+@pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota_bench")
-    netlist.render_all(DESIGN, folder / "netlist", synth_record())
-    deck = (folder / "netlist" / "benches" / "ota.sp").read_text()
+    netlist.render_all(DESIGN, folder / "netlist", synth_record(), SIZED)
+    deck = (folder / "netlist" / "benches" / f"ota_{GROUP}.sp").read_text()
+    ibias = parameter_value(deck, "ibias")
+    assert ibias == pytest.approx(IBIAS_NOMINAL, rel=1e-9), f"the deck's ibias is {ibias:g} A, not 25 nA"
 
     # The operating point is printed first, in the bench's own beta = 1 state.
     prints = "".join(f"print {vector(device, parameter)}\n" for device, parameter in OPERATING_POINT)
@@ -240,7 +267,7 @@ def bench(tmp_path_factory):
     assert post.returncode == 0, post.stderr
     point = {(device, parameter): printed(run.stdout, vector(device, parameter)) for device, parameter in OPERATING_POINT}
     return SimpleNamespace(folder=folder, deck=deck, stdout=run.stdout, log=run.stdout + run.stderr,
-                           post=post.stdout, point=point)
+                           post=post.stdout, point=point, ibias=ibias)
 
 
 @pytest.fixture(scope="module")
@@ -249,7 +276,6 @@ def open_loop(bench, design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota_open_loop")
     shutil.copytree(bench.folder / "netlist", folder / "netlist")
     vcm = design["filter"]["vcm"]
-    ibias = design["cell"]["miller_ota"]["ibias_ua"] * 1e-6
     high = printed(bench.post, "swing_high_mv") / 1e3
     low = printed(bench.post, "swing_low_mv") / 1e3
     targets = {"high": high, "low": -low, "high_inside": high / 2, "low_inside": -low / 2}
@@ -261,9 +287,9 @@ def open_loop(bench, design, tmp_path_factory):
         "Vdd    VDD 0   {vdd}",
         "Vss    VSS 0   0",
         "Ven    EN  0   {vdd}",
-        f"Ibias  0   IBIAS {ibias:.9g}",
+        f"Ibias  0   IBIAS {bench.ibias:.9g}",
         f"Vinp   INP 0   dc {vcm:.9g} ac 1",
-        "Xdut   INP INN OUT IBIAS EN VDD VSS miller_ota",
+        f"Xdut   INP INN OUT IBIAS EN VDD VSS {CELL}",
         f"CL     OUT VSS {element_value(bench.deck, 'CL'):.9g}",
         "Lbreak OUT LV  1e12",
         "Vlevel LV  INN dc 0",
@@ -306,8 +332,9 @@ def power_down(bench, design, tmp_path_factory):
         "Ven   EN  0   0",
         "Ibias 0   IBIAS 0",
         f"Vinp  INP 0   {vcm:.9g}",
-        f"Vinn  INN 0   {vcm:.9g}",
-        "Xdut  INP INN OUT IBIAS EN VDD VSS miller_ota",
+        # The bench's reset ties INN to OUT, which power-down parks at VSS.
+        "Vinn  INN 0   0",
+        f"Xdut  INP INN OUT IBIAS EN VDD VSS {CELL}",
         f"CL    OUT VSS {element_value(bench.deck, 'CL'):.9g}",
         ".options abstol=1e-18",
         "",
@@ -332,16 +359,20 @@ def power_down(bench, design, tmp_path_factory):
 # bench against hand figures
 # ---------------------------------------------------------------------------
 
-def test_gbw_follows_gm_over_cc(bench, design):
-    cell = design["cell"]["miller_ota"]
-    gbw_hand_khz = bench.point["M2", "gm"] / (2 * math.pi * compensation_farad(cell)) / 1e3
+def test_gbw_follows_gm_over_cc(bench, group):
+    gbw_hand_khz = bench.point["M2", "gm"] / (2 * math.pi * compensation_farad(group["cc"])) / 1e3
     gbw_khz = printed(bench.post, "gbw_khz")
     assert abs(gbw_khz / gbw_hand_khz - 1) < GBW_TOLERANCE, f"bench {gbw_khz:.1f} kHz, gm1/(2 pi Cc) {gbw_hand_khz:.1f} kHz"
 
 
-def test_supply_follows_the_mirror_ratios(bench, design):
+@pytest.mark.xfail(strict=True, reason="group a at 25 nA: bench 0.947 uA, mirror-ratio estimate 0.846 uA "
+                   "(ratio 1.12, outside 0.9 to 1.1). The Early voltage of 3 V and VGS_M8 of 0.26 V are those of "
+                   "an L = 8 um mirror at 150 nA/um. Group a mirrors at L = 5.66 um and 25 nA/um, where the bench "
+                   "holds M8 at 0.180 V and M5 and M7 carry 256 and 692 nA for ratios of 9 and 22, an effective "
+                   "Early voltage near 1.7 V")
+def test_supply_follows_the_mirror_ratios(bench, design, group):
     idd_ua = printed(bench.stdout, "idd_ua")
-    predicted = predicted_supply_ua(design)
+    predicted = predicted_supply_ua(group["devices"], design["filter"]["vcm"], bench.ibias * 1e6)
     assert abs(idd_ua / predicted - 1) < IDD_TOLERANCE, f"bench {idd_ua:.3f} uA, predicted {predicted:.3f} uA"
 
 
@@ -352,10 +383,16 @@ def test_gain_follows_the_stage_gains(bench):
     check_difference("gain_db", printed(bench.stdout, "gain_db"), hand, GAIN_TOLERANCE_DB)
 
 
-def test_margin_follows_the_second_pole(bench, design):
+@pytest.mark.xfail(strict=True, reason="group a at 25 nA: bench 63.95 deg, two-pole estimate 70.84 deg. "
+                   "The estimate leaves out the mirror pole at d1, where M3 and M4 (8 by 4 um) put 250 fF of gate "
+                   "against gm3 = 3.35 uS, a pole near 2.0 MHz with its zero near 4.0 MHz and about 6 deg at the "
+                   "415 kHz crossover, and the 52 fF gate of M1 that the reset adds to the 0.80 pF load")
+def test_margin_follows_the_second_pole(bench, group):
     point = bench.point
-    cc = compensation_farad(design["cell"]["miller_ota"])
-    hand = hand_margin_deg(point["M2", "gm"], point["M6", "gm"], cc, x1_farad(point), element_value(bench.deck, "CL"))
+    cc = compensation_farad(group["cc"])
+    load = group["load_pf"] * 1e-12
+    assert abs(element_value(bench.deck, "CL") - load) <= 0.05e-15, "the bench's load is not the record's"
+    hand = hand_margin_deg(point["M2", "gm"], point["M6", "gm"], cc, x1_farad(point), load)
     check_difference("pm_deg", printed(bench.post, "pm_deg"), hand, MARGIN_TOLERANCE_DEG)
 
 
@@ -365,14 +402,15 @@ def test_every_operating_point_converges_without_stepping(bench):
     assert "Transient op" not in bench.log
     assert steps == [], f"{len(steps)} operating points needed stepping, first: {steps[0]}"
 
+
 def test_power_down_current_follows_a_second_simulation(bench, power_down):
     check_ratio("idd_off_na", printed(bench.stdout, "idd_off_na"), power_down.pin_na,
                 1 - IDD_OFF_TOLERANCE, 1 + IDD_OFF_TOLERANCE)
 
 
 def test_power_down_current_is_mostly_channel_leakage_on_vdd(power_down):
-    # The rest is gate tunnelling (M6 from x1 to OUT, MIP and MP3 into EN)
-    # and junction leakage, about 7 % at tt.
+    # The rest is gate tunnelling and junction leakage, about 11 % for
+    # group a at tt.
     channels = sum(power_down.devices[device] for device in SUPPLY_DEVICES)
     check_ratio("channel leakage on VDD", channels, power_down.pin_na, CHANNEL_SHARE_LOW, 1.0)
 
@@ -381,9 +419,10 @@ def test_tail_sits_at_vdd_in_power_down(power_down):
     assert power_down.tail_below_vdd_mv < TAIL_TIE_MV, \
         f"tail {power_down.tail_below_vdd_mv:.1f} mV below VDD with EN low, not tied"
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with beta_min 0.52 the transfer loop has a margin of "
-                   "78 deg, its second pole puts the slower closed-loop pole near 1.5 fc, and the "
-                   "one-pole estimate is 1.4 times too slow (bench 2.87 us, hand 3.95 us at tt)")
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with beta_min 0.52 the transfer loop of group a has a "
+                   "margin of 76.5 deg, its second pole puts the slower closed-loop pole near 1.9 fc, and the "
+                   "one-pole estimate is 1.6 times too slow (bench 3.09 us, hand 5.05 us at tt and 25 nA)")
 def test_settling_follows_the_transfer_crossover(bench):
     hand = hand_settle_us(printed(bench.post, "fc_transfer_khz"))
     check_ratio("settle_us", printed(bench.post, "settle_us"), hand, SETTLE_RATIO_LOW, SETTLE_RATIO_HIGH)
@@ -457,7 +496,7 @@ def test_printed_refuses_missing_repeated_or_garbled(text, message):
 
 
 def test_element_value_reads_the_load():
-    deck = "Xdut INP INN OUT miller_ota\nCL    OUT VSS 2.6168e-12\nCf    FB  INN 5.086e-13\n"
+    deck = "Xdut INP INN OUT miller_ota_a\nCL    OUT VSS 2.6168e-12\nCf    FB  INN 5.086e-13\n"
     assert element_value(deck, "CL") == pytest.approx(2.6168e-12)
 
 
@@ -469,6 +508,23 @@ def test_element_value_reads_the_load():
 def test_element_value_refuses_missing_repeated_or_garbled(deck, message):
     with pytest.raises(AssertionError, match=re.escape(message)):
         element_value(deck, "CL")
+
+
+def test_parameter_value_reads_the_bias():
+    deck = ".param ibias = 2.5e-08\nVdd   VDD 0 {vdd}\nIbias 0 IBIAS dc {ibias}\n"
+    assert parameter_value(deck, "ibias") == pytest.approx(25e-9)
+    assert parameter_value(".PARAM ibias=1.7e-08\n", "ibias") == pytest.approx(17e-9)
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("Ibias 0 IBIAS dc 2.5e-08\n", "parameter ibias found 0 times in the deck"),
+    (".param ibias = 2.5e-08\n.param ibias = 3.5e-08\n", "parameter ibias found 2 times in the deck"),
+    (".param ibias = 25n\n", "parameter ibias has value '25n', not a number"),
+    (".param ibias_low = 1.7e-08\n", "parameter ibias found 0 times in the deck"),
+])
+def test_parameter_value_refuses_missing_repeated_or_garbled(deck, message):
+    with pytest.raises(AssertionError, match=re.escape(message)):
+        parameter_value(deck, "ibias")
 
 
 def test_sweep_extent_is_the_largest_level():

@@ -97,6 +97,42 @@ def tau_for(settle):
     return settle / math.log(1000)
 
 
+# The synthetic record wakes inside the first half period, ahead of the steps:
+# EN rises at 6.25 us and the reset opens at 56.25 us, a 50 us window.
+EN_AT = 6.25e-6
+RELEASE_AT = 56.25e-6
+EN_EDGE = 62.5e-9
+VDD = 1.2
+WAKE_US = 12.0
+
+
+def enable_for(time, at=EN_AT, low=0.0, high=VDD):
+    return np.clip(low + (high - low) * (time - at) / EN_EDGE, min(low, high), max(low, high))
+
+
+def wake_wave(time, wake_us=WAKE_US, level=VCM, parked=0.0):
+    """OUT parked until the middle of the EN edge, then a single pole that is 10 mV off its level at wake_us."""
+    start = EN_AT + EN_EDGE / 2
+    tau = wake_us * 1e-6 / math.log((level - parked) / 10e-3)
+    output = np.full_like(time, parked)
+    after = time >= start
+    output[after] = level - (level - parked) * np.exp(-(time[after] - start) / tau)
+    return output
+
+
+def run_wave(time, steps, wake_us=WAKE_US):
+    """The whole record: the wake in the first half period, then the settling steps."""
+    output = settling_wave(time, steps)
+    early = time < HALF
+    output[early] = wake_wave(time[early], wake_us)
+    return output
+
+
+def tran_rows(time, output, drive, enable=None):
+    enable = enable_for(time) if enable is None else enable
+    return zip(time, output, time, drive, time, enable)
+
+
 # ---------------------------------------------------------------------------
 # loop gain
 # ---------------------------------------------------------------------------
@@ -355,16 +391,39 @@ SETUP = {
     "ac_stop_hz": 1e8,
     "ac_points": 181,
     "swing_points": 91,
+    "en_s": 6.25e-6,
+    "release_s": 56.25e-6,
+    "noise_stop_hz": 1e6,
+    "noise_points": 141,
+    "band_low_hz": 0.1,
+    "band_high_hz": 125,
+    "white_hz": 1e5,
+    "members": 2,
+    "ibias_a": 2.5e-8,
 }
 
+# white gain, flicker gain, folded noise in uV
+MEMBERS = {"s1_i1": (2.0, 2.0, 10.0), "s3_i1": (3.0, 1.0, 8.0)}
 
-def write_setup(folder, **changes):
+# 100 nV/rtHz white and 10 uV/rtHz of flicker at 1 Hz
+WHITE_DENSITY = 100e-9
+FLICKER_AT_1HZ = 10e-6
+IDD_A = -9.5e-7
+
+
+def write_setup(folder, members=MEMBERS, **changes):
     setup = dict(SETUP, **changes)
     lines = [f"{name} {value}" for name, value in setup.items() if value is not None]
+    lines += [f"member_{name} {' '.join(str(value) for value in values)}" for name, values in members.items()]
     (folder / "ota_setup.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, rise_us=6.0, fall_us=6.0, gbw_khz=500.0, margin=65.0, high_mv=350.0, low_mv=420.0):
+def noise_density(frequency, white=WHITE_DENSITY, flicker=FLICKER_AT_1HZ):
+    return np.sqrt(white ** 2 + flicker ** 2 / frequency)
+
+
+def write_run(folder, rise_us=6.0, fall_us=6.0, gbw_khz=500.0, margin=65.0, high_mv=350.0, low_mv=420.0,
+              wake_us=WAKE_US):
     folder.mkdir(parents=True, exist_ok=True)
     write_setup(folder)
 
@@ -376,13 +435,17 @@ def write_run(folder, rise_us=6.0, fall_us=6.0, gbw_khz=500.0, margin=65.0, high
     transfer = 1e4 / (1 + 1j * frequency / (BETA * gbw_khz * 1e3 / 1e4))
     write_rows(folder / "ota_transfer.dat", zip(frequency, transfer.real, transfer.imag))
 
-    output = settling_wave(TIME, [(HALF, STEP, tau_for(rise_us * 1e-6)), (2 * HALF, -STEP, tau_for(fall_us * 1e-6))])
+    output = run_wave(TIME, [(HALF, STEP, tau_for(rise_us * 1e-6)), (2 * HALF, -STEP, tau_for(fall_us * 1e-6))], wake_us)
     drive = drive_for(TIME, STARTS)
-    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME, drive))
+    write_rows(folder / "ota_tran.dat", tran_rows(TIME, output, drive))
 
     gain = 10 ** (gain_curve(high_mv / 1e3, low_mv / 1e3) / 20)
     write_rows(folder / "ota_swing_dc.dat", zip(np.full_like(LEVELS, 1.2), LEVELS), "# output level")
     write_rows(folder / "ota_swing_ac.dat", zip(np.full_like(LEVELS, 0.1), gain, 0 * gain), "# frequency, loop gain")
+
+    frequency = sweep(stop=1e6)
+    write_rows(folder / "ota_noise.dat", zip(frequency, noise_density(frequency)))
+    (folder / "ota_idd.txt").write_text(f"idd_a {IDD_A}\n")
     return folder
 
 
@@ -392,6 +455,9 @@ def run_post(folder):
                           capture_output=True, text=True, timeout=60)
     values = {}
     for line in done.stdout.splitlines():
+        if line.startswith("# "):
+            values.setdefault("#", []).append(line[2:])
+            continue
         name, value = line.split(" = ")
         values[name] = float(value)
     return done.returncode, values, done.stderr
@@ -406,6 +472,459 @@ def test_complete_run_prints_every_figure(tmp_path):
     assert values["swing_mv"] == pytest.approx(350.0, abs=1.0)
     assert values["swing_low_mv"] == pytest.approx(420.0, abs=1.0)
     assert values["settled"] == 1
+    assert values["wake_us"] == pytest.approx(12.0, abs=0.02)
+    assert values["woke"] == 1
+    assert values["parked_mv"] == 0
+    assert values["idd_ratio"] == pytest.approx(38.0, rel=1e-9)
+    assert values["noise_uv"] == pytest.approx(67.51, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# wake
+# ---------------------------------------------------------------------------
+
+def write_wake(folder, output, enable=None):
+    drive = drive_for(TIME, STARTS)
+    write_rows(folder / "ota_tran.dat", tran_rows(TIME, output, drive, enable))
+
+
+def steady_wave(wake_us=WAKE_US):
+    return run_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))], wake_us)
+
+
+@pytest.mark.parametrize("wake_us", [19.9, 20.1])
+def test_wake_either_side_of_20_us(tmp_path, wake_us):
+    folder = write_run(tmp_path / "run", wake_us=wake_us)
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["wake_us"] == pytest.approx(wake_us, abs=0.02)
+    assert values["woke"] == 1
+
+
+@pytest.mark.parametrize("excursion_mv, wake_us", [(9.8, 12.0), (10.2, 30.0)])
+def test_wake_takes_the_last_entry_into_the_band(tmp_path, excursion_mv, wake_us):
+    # 1 us away from the settled level, 29 to 30 us after the EN edge
+    folder = write_run(tmp_path / "run")
+    output = steady_wave()
+    late = (TIME >= EN_AT + EN_EDGE / 2 + 29e-6) & (TIME < EN_AT + EN_EDGE / 2 + 30e-6)
+    output[late] = VCM + excursion_mv * 1e-3
+    write_wake(folder, output)
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["wake_us"] == pytest.approx(wake_us, abs=0.02)
+    assert values["woke"] == 1
+
+
+@pytest.mark.parametrize("ramp_mv, woke", [(19.0, True), (21.0, False)])
+def test_wake_drifting_in_the_tail_either_side_of_the_band(tmp_path, ramp_mv, woke):
+    # The tail is the last 2.5 us of the window, and a ramp across it swings
+    # half its height either side of its mean.
+    folder = write_run(tmp_path / "run")
+    output = steady_wave()
+    tail = (TIME >= RELEASE_AT - 2.5e-6) & (TIME <= RELEASE_AT)
+    output[tail] = VCM + ramp_mv * 1e-3 * ((TIME[tail] - (RELEASE_AT - 2.5e-6)) / 2.5e-6 - 0.5)
+    write_wake(folder, output)
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["woke"] == (1 if woke else 0)
+    if not woke:
+        assert values["wake_us"] == pytest.approx(50.0 - EN_EDGE / 2 * 1e6, abs=1e-4)
+
+
+@pytest.mark.parametrize("level_mv, woke", [(49.0, True), (51.0, False)])
+def test_wake_level_either_side_of_its_band_around_vcm(tmp_path, level_mv, woke):
+    folder = write_run(tmp_path / "run")
+    output = steady_wave()
+    early = TIME < HALF
+    output[early] = wake_wave(TIME[early], WAKE_US, level=VCM + level_mv * 1e-3)
+    write_wake(folder, output)
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["woke"] == (1 if woke else 0)
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_an_output_that_stays_at_a_rail_never_wakes(tmp_path, level):
+    # A dead bias leaves OUT at VSS, where power-down parked it.
+    folder = write_run(tmp_path / "run")
+    output = steady_wave()
+    output[(TIME >= EN_AT + EN_EDGE / 2) & (TIME < HALF)] = level
+    write_wake(folder, output)
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["woke"] == 0
+    assert values["wake_us"] == pytest.approx(49.96875, abs=1e-4)
+    assert values["settle_us"] == pytest.approx(6.0, abs=0.02)
+
+
+@pytest.mark.parametrize("parked_mv, accepted", [(9.9, True), (10.1, False)])
+def test_out_parked_either_side_of_its_band(tmp_path, parked_mv, accepted):
+    folder = write_run(tmp_path / "run")
+    output = steady_wave()
+    early = TIME < HALF
+    output[early] = wake_wave(TIME[early], WAKE_US, parked=parked_mv * 1e-3)
+    write_wake(folder, output)
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["parked_mv"] == pytest.approx(parked_mv, rel=1e-6)
+        assert values["woke"] == 1
+    else:
+        assert code != 0
+        assert "wake_us" not in values and "woke" not in values
+        assert "settle_us" in values
+        assert "OUT is 10.1 mV from VSS before the EN edge" in message
+
+
+@pytest.mark.parametrize("rise_v, accepted", [(0.51, True), (0.49, False)])
+def test_enable_rise_either_side_of_half_a_volt(tmp_path, rise_v, accepted):
+    folder = write_run(tmp_path / "run")
+    write_wake(folder, steady_wave(), enable_for(TIME, high=rise_v))
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["wake_us"] == pytest.approx(12.0, abs=0.02)
+    else:
+        assert code != 0
+        assert "wake_us" not in values
+        assert f"EN goes from 0 V to {rise_v} V, not a rise of at least 0.5 V" in message
+
+
+def test_record_starting_with_enable_high_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    write_wake(folder, steady_wave(), enable_for(TIME, at=-1e-6))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "wake_us" not in values
+    assert "EN goes from 1.2 V to 1.2 V, not a rise" in message
+
+
+@pytest.mark.parametrize("shift_s, accepted", [(20e-9, True), (40e-9, False)])
+def test_enable_edge_either_side_of_the_setup_time(tmp_path, shift_s, accepted):
+    # The middle of the edge lies 31.25 ns after the stated time, and 62.5 ns
+    # (1e-3 of the half period) is allowed.
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, en_s=EN_AT - shift_s)
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["wake_us"] == pytest.approx(12.0, abs=0.02)
+    else:
+        assert code != 0
+        assert "wake_us" not in values
+        assert "ota_tran.dat: EN rises at 6.28125e-06 s, not at the testbench's 6.21e-06 s" in message
+
+
+def test_too_few_points_before_the_enable_edge_are_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    at = 9 * (TIME[1] - TIME[0]) - EN_EDGE / 2
+    write_setup(folder, en_s=at)
+    output = steady_wave()
+    output[TIME >= at] = VCM
+    write_wake(folder, output, enable_for(TIME, at=at))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "wake_us" not in values
+    assert "fewer than 10 points before the EN edge" in message
+
+
+@pytest.mark.parametrize("points, message", [
+    (8, "fewer than 10 points from the EN edge"),
+    (150, "fewer than 10 points in the last 5% of the wake window"),
+    (400, None),
+])
+def test_wake_window_and_tail_point_counts(tmp_path, points, message):
+    # The edge is measured at 6.28125 us, and rows are 6.25 ns apart.
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, release_s=EN_AT + EN_EDGE / 2 + points * 6.25e-9)
+    code, values, stderr = run_post(folder)
+    if message is None:
+        assert code == 0
+        assert values["woke"] == 0
+        assert values["wake_us"] == pytest.approx(2.5, abs=1e-4)
+    else:
+        assert code != 0
+        assert "wake_us" not in values
+        assert message in stderr
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"release_s": 6.25e-6}, "EN at 6.25e-06 s, release at 6.25e-06 s and stop at 0.0001875 s are not in order"),
+    ({"release_s": 2e-4}, "release at 0.0002 s and stop at 0.0001875 s are not in order"),
+    ({"white_hz": 100}, "white point 100 Hz and sweep end 1e+06 Hz are not in order"),
+    ({"noise_stop_hz": 5e4}, "white point 100000 Hz and sweep end 50000 Hz are not in order"),
+    ({"band_low_hz": 125}, "band 125 to 125 Hz"),
+    ({"en_s": None}, "no value for en_s"),
+    ({"noise_points": 140.5}, "noise_points 140.5 is not a whole count"),
+    ({"ibias_a": 0.0}, "ibias_a 0.0 is not positive"),
+    ({"ibias_a": None}, "no value for ibias_a"),
+])
+def test_garbled_wake_or_noise_setup_is_refused(tmp_path, changes, message):
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, **changes)
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert values == {}
+    assert message in stderr
+
+
+# ---------------------------------------------------------------------------
+# noise
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("per_decade", [20, 3])
+def test_band_power_of_a_flat_density_by_hand(per_decade):
+    # (100 nV/rtHz)^2 x (125 - 0.1) Hz = 1.249e-12 V^2, whether or not 125 Hz is a point
+    frequency = sweep(per_decade, stop=1e6)
+    density = np.full_like(frequency, 100e-9)
+    assert ota.band_power(frequency, density, 0.1, 125) == pytest.approx(1.249e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("per_decade", [20, 3])
+def test_band_power_of_a_flicker_density_by_hand(per_decade):
+    # 1e-10 V^2 / f integrates to 1e-10 x ln(125 / 0.1) = 7.1309e-10 V^2
+    frequency = sweep(per_decade, stop=1e6)
+    density = np.sqrt(1e-10 / frequency)
+    assert ota.band_power(frequency, density, 0.1, 125) == pytest.approx(1e-10 * math.log(1250), rel=1e-12)
+    assert 1e-10 * math.log(1250) == pytest.approx(7.1309e-10, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high, accepted", [
+    (0.1 * (1 - 0.5e-6), 125, True),
+    (0.1 * (1 - 2e-6), 125, False),
+    (0.1, 1e6 * (1 + 0.5e-6), True),
+    (0.1, 1e6 * (1 + 2e-6), False),
+])
+def test_band_ends_either_side_of_the_sweep_ends(low, high, accepted):
+    frequency = sweep(stop=1e6)
+    density = np.full_like(frequency, 100e-9)
+    if accepted:
+        assert ota.band_power(frequency, density, low, high) == pytest.approx(1e-14 * (min(high, 1e6) - max(low, 0.1)),
+                                                                              rel=1e-9)
+    else:
+        with pytest.raises(ota.PostError, match="does not cover"):
+            ota.band_power(frequency, density, low, high)
+
+
+@pytest.mark.parametrize("shortfall, accepted", [(5e-7, True), (2e-6, False)])
+def test_noise_sweep_end_either_side_of_the_stop_frequency(tmp_path, shortfall, accepted):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep(stop=1e6)
+    frequency[-1] *= 1 - shortfall
+    write_rows(folder / "ota_noise.dat", zip(frequency, noise_density(frequency)))
+    code, values, message = run_post(folder)
+    if accepted:
+        assert code == 0
+        assert values["noise_in_uv"] == pytest.approx(26.727, rel=1e-4)
+    else:
+        assert code != 0
+        assert "noise_uv" not in values
+        assert "not at the testbench's 1e+06 Hz" in message
+
+
+@pytest.mark.parametrize("at, accepted", [
+    (1e6 * (1 + 0.5e-6), True), (1e6 * (1 + 2e-6), False), (0.1 * (1 - 0.5e-6), True), (0.1 * (1 - 2e-6), False),
+])
+def test_density_at_either_side_of_the_sweep_ends(at, accepted):
+    frequency = sweep(stop=1e6)
+    density = np.sqrt(1e-10 / frequency)
+    if accepted:
+        assert ota.density_at(frequency, density, at) == pytest.approx(math.sqrt(1e-10 / at), rel=1e-5)
+    else:
+        with pytest.raises(ota.PostError, match="lies outside the sweep"):
+            ota.density_at(frequency, density, at)
+
+
+def test_density_at_between_points_is_log_log():
+    # 1/f power is a straight line in log-log, so 3 points a decade give it exactly
+    frequency = sweep(3, stop=1e6)
+    density = np.sqrt(1e-10 / frequency)
+    assert ota.density_at(frequency, density, 125.0) == pytest.approx(math.sqrt(1e-10 / 125), rel=1e-12)
+
+
+def test_band_power_needs_the_whole_band():
+    frequency = sweep(stop=1e6)[1:]
+    with pytest.raises(ota.PostError, match="does not cover 0.1 to 125 Hz"):
+        ota.band_power(frequency, np.full_like(frequency, 100e-9), 0.1, 125)
+
+
+@pytest.mark.parametrize("excess, accepted", [(0.5e-6, True), (2e-6, False)])
+def test_white_floor_either_side_of_the_band_total(excess, accepted):
+    # A flat density, raised at the white point by the given share of its power.
+    frequency = sweep(stop=1e6)
+    density = np.full_like(frequency, 100e-9)
+    density[frequency == 1e5] *= math.sqrt(1 + excess)
+    assert np.count_nonzero(frequency == 1e5) == 1
+    if accepted:
+        total, white, flicker = ota.noise_split(frequency, density, 0.1, 125, 1e5)
+        assert total == pytest.approx(math.sqrt(1.249e-12), rel=1e-9)
+        assert white == pytest.approx(total, rel=1e-6)
+        assert flicker == 0
+    else:
+        with pytest.raises(ota.PostError, match="so that point is not in the white floor"):
+            ota.noise_split(frequency, density, 0.1, 125, 1e5)
+
+
+def hand_noise():
+    """Total, white and flicker noise in uV of noise_density(), in closed form."""
+    total = WHITE_DENSITY ** 2 * 124.9 + FLICKER_AT_1HZ ** 2 * math.log(1250)
+    white = (WHITE_DENSITY ** 2 + FLICKER_AT_1HZ ** 2 / 1e5) * 124.9
+    return math.sqrt(total) * 1e6, math.sqrt(white) * 1e6, math.sqrt(total - white) * 1e6
+
+
+def test_whole_run_noise_figures_by_hand(tmp_path):
+    total, white, flicker = hand_noise()
+    assert (total, white, flicker) == pytest.approx((26.727, 1.1721, 26.701), rel=1e-4)
+    code, values, _ = run_post(write_run(tmp_path / "run"))
+    assert code == 0
+    assert values["noise_in_uv"] == pytest.approx(total, rel=1e-4)
+    assert values["noise_white_uv"] == pytest.approx(white, rel=1e-5)
+    assert values["noise_flicker_uv"] == pytest.approx(flicker, rel=1e-4)
+
+    # s1_i1: sqrt((2 x 26.701)^2 + 2^2 x (1.1721^2 + 10^2)), s3_i1: sqrt(26.701^2 + 3^2 x (1.1721^2 + 8^2))
+    s1_i1 = math.sqrt((2 * flicker) ** 2 + 4 * (white ** 2 + 100))
+    s3_i1 = math.sqrt(flicker ** 2 + 9 * (white ** 2 + 64))
+    assert (s1_i1, s3_i1) == pytest.approx((57.07, 36.07), rel=1e-3)
+    assert values["noise_uv"] == pytest.approx(67.51, rel=1e-3)
+    assert values["noise_uv"] == pytest.approx(math.hypot(s1_i1, s3_i1), rel=1e-4)
+    assert values["folded_uv"] == pytest.approx(24.0, rel=1e-9)
+    assert values["#"] == [f"the largest share of noise_uv is that of s1_i1, {s1_i1:.2f} uV"]
+
+
+@pytest.mark.parametrize("order", [("s1_i1", "s3_i1"), ("s3_i1", "s1_i1")])
+@pytest.mark.parametrize("worst", ["s1_i1", "s3_i1"])
+def test_noise_names_the_largest_member_in_either_order(tmp_path, order, worst):
+    # The other member gets gains of a third, so it is well below.
+    folder = write_run(tmp_path / "run")
+    figures = {name: MEMBERS[name] if name == worst else (1.0, 0.5, 3.0) for name in order}
+    write_setup(folder, members=figures)
+    code, values, _ = run_post(folder)
+    assert code == 0
+    _, white, flicker = hand_noise()
+    gain_white, gain_flicker, folded = MEMBERS[worst]
+    expected = math.sqrt((gain_flicker * flicker) ** 2 + gain_white ** 2 * (white ** 2 + folded ** 2))
+    other = math.sqrt((0.5 * flicker) ** 2 + 1.0 * (white ** 2 + 3.0 ** 2))
+    assert values["noise_uv"] == pytest.approx(math.hypot(expected, other), rel=1e-4)
+    assert values["folded_uv"] == pytest.approx(gain_white * folded, rel=1e-9)
+    assert values["#"] == [f"the largest share of noise_uv is that of {worst}, {expected:.2f} uV"]
+
+
+def test_member_noise_of_folded_noise_alone_in_either_order():
+    members = {"s1_i1": {"white_gain": 2.0, "flicker_gain": 1.0, "folded_uv": 10.0},
+               "s2_i1": {"white_gain": 1.5, "flicker_gain": 1.0, "folded_uv": 14.0}}
+    for names in (["s1_i1", "s2_i1"], ["s2_i1", "s1_i1"]):
+        noise = ota.member_noise({name: members[name] for name in names}, 0.0, 0.0)
+        assert noise["s1_i1"] == pytest.approx(20.0)
+        assert noise["s2_i1"] == pytest.approx(21.0)
+        assert max(noise, key=noise.get) == "s2_i1"
+
+
+@pytest.mark.parametrize("members, message", [
+    ({"s1_i1": (2.0, 2.0, 10.0)}, "1 member lines, the testbench states 2"),
+    ({"s1_i1": (2.0, 2.0, 10.0), "s3_i1": (3.0, 1.0)}, "member_s3_i1 has 2 values, expected 3"),
+    ({"s1_i1": (2.0, 2.0, 10.0), "s3_i1": (3.0, 0.0, 8.0)}, "flicker_gain 0 of member_s3_i1 is not positive"),
+    ({"s1_i1": (2.0, 2.0, 10.0), "s3_i1": (3.0, 1.0, "x")}, "'x' is not a number"),
+    ({"s1_i1": (2.0, 2.0, 10.0), "s3_i1": ()}, "no value for member_s3_i1"),
+])
+def test_missing_or_garbled_member_line_is_refused(tmp_path, members, message):
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, members=members)
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert values == {}
+    assert message in stderr
+
+
+def test_member_line_given_twice_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    with open(folder / "ota_setup.txt", "a") as stream:
+        stream.write("member_s1_i1 2.0 2.0 10.0\n")
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert values == {}
+    assert "member_s1_i1 given twice" in stderr
+
+
+def test_noise_record_shorter_than_the_setup_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep(stop=1e5)
+    write_rows(folder / "ota_noise.dat", zip(frequency, noise_density(frequency)))
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "noise_uv" not in values and "noise_in_uv" not in values
+    assert "wake_us" in values
+    assert "ota_noise.dat: 121 rows, the testbench wrote 141" in message
+
+
+def test_noise_sweep_ending_short_of_its_stop_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep(stop=1e5)
+    write_rows(folder / "ota_noise.dat", zip(frequency, noise_density(frequency)))
+    write_setup(folder, noise_points=121)
+    code, values, message = run_post(folder)
+    assert code != 0
+    assert "noise_uv" not in values
+    assert "ota_noise.dat: the sweep ends at 100000 Hz, not at the testbench's 1e+06 Hz" in message
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("zero", "the density is not positive at some frequency"),
+    ("swap", "frequencies are not positive and rising"),
+])
+def test_noise_record_with_bad_points_is_refused(tmp_path, damage, message):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep(stop=1e6)
+    density = noise_density(frequency)
+    if damage == "zero":
+        density[50] = 0.0
+    else:
+        frequency[[50, 51]] = frequency[[51, 50]]
+    write_rows(folder / "ota_noise.dat", zip(frequency, density))
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert "noise_uv" not in values
+    assert f"ota_noise.dat: {message}" in stderr
+
+
+def test_noise_sweep_starting_above_the_band_is_refused(tmp_path):
+    folder = write_run(tmp_path / "run")
+    frequency = sweep(stop=1e6)[2:]
+    write_rows(folder / "ota_noise.dat", zip(frequency, noise_density(frequency)))
+    write_setup(folder, noise_points=len(frequency))
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert "noise_uv" not in values
+    assert "does not cover 0.1 to 125 Hz" in stderr
+
+
+# ---------------------------------------------------------------------------
+# current over bias
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ibias_a, idd_a, ratio", [(1.7e-8, -6.5e-7, 38.235294), (3.5e-8, -1.3e-6, 37.142857)])
+def test_current_ratio_divides_by_the_bias_of_the_run(tmp_path, ibias_a, idd_a, ratio):
+    folder = write_run(tmp_path / "run")
+    write_setup(folder, ibias_a=ibias_a)
+    (folder / "ota_idd.txt").write_text(f"idd_a {idd_a}\n")
+    code, values, _ = run_post(folder)
+    assert code == 0
+    assert values["idd_ratio"] == pytest.approx(ratio, rel=1e-5)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("idd_a\n", "expected 'name value', got 'idd_a'"),
+    ("", "no value for idd_a"),
+    ("idd_a -9.5e-7 A\n", "'A' is not a number"),
+    ("idd -9.5e-7\n", "unknown name 'idd'"),
+])
+def test_garbled_current_record_is_refused(tmp_path, text, message):
+    folder = write_run(tmp_path / "run")
+    (folder / "ota_idd.txt").write_text(text)
+    code, values, stderr = run_post(folder)
+    assert code != 0
+    assert "idd_ratio" not in values
+    assert "noise_uv" in values
+    assert message in stderr
 
 
 # ---------------------------------------------------------------------------
@@ -439,8 +958,8 @@ def test_whole_run_swing_is_the_smaller_side(tmp_path, high_mv, low_mv):
 def test_transient_cut_short_is_refused(tmp_path, cut_s):
     folder = write_run(tmp_path / "run", rise_us=6.0, fall_us=14.0)
     kept = TIME <= cut_s
-    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(14e-6))])
-    write_rows(folder / "ota_tran.dat", zip(TIME[kept], output[kept], TIME[kept], drive_for(TIME, STARTS)[kept]))
+    output = run_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(14e-6))])
+    write_rows(folder / "ota_tran.dat", tran_rows(TIME[kept], output[kept], drive_for(TIME, STARTS)[kept]))
     code, values, message = run_post(folder)
     assert code != 0
     assert "settle_us" not in values and "settled" not in values
@@ -454,8 +973,8 @@ def test_testbench_stopping_early_after_the_fall_is_refused(tmp_path):
     stop = 2 * HALF + 20e-6
     write_setup(folder, tran_stop_s=stop)
     kept = TIME <= stop * (1 + 1e-12)
-    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
-    write_rows(folder / "ota_tran.dat", zip(TIME[kept], output[kept], TIME[kept], drive_for(TIME, STARTS)[kept]))
+    output = run_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    write_rows(folder / "ota_tran.dat", tran_rows(TIME[kept], output[kept], drive_for(TIME, STARTS)[kept]))
     code, values, message = run_post(folder)
     assert code != 0
     assert "settle_us" not in values and "settle_fall_us" not in values
@@ -465,8 +984,8 @@ def test_testbench_stopping_early_after_the_fall_is_refused(tmp_path):
 def test_fall_early_after_the_rise_is_refused(tmp_path):
     folder = write_run(tmp_path / "run")
     starts = [HALF, HALF + 20e-6]
-    output = settling_wave(TIME, [(starts[0], STEP, tau_for(6e-6)), (starts[1], -STEP, tau_for(6e-6))])
-    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME, drive_for(TIME, starts)))
+    output = run_wave(TIME, [(starts[0], STEP, tau_for(6e-6)), (starts[1], -STEP, tau_for(6e-6))])
+    write_rows(folder / "ota_tran.dat", tran_rows(TIME, output, drive_for(TIME, starts)))
     code, values, message = run_post(folder)
     assert code != 0
     assert "settle_rise_us" not in values
@@ -476,9 +995,9 @@ def test_fall_early_after_the_rise_is_refused(tmp_path):
 def test_transient_with_middle_rows_cut_is_refused(tmp_path):
     # 1 us cut out of the falling step keeps the first and last times.
     folder = write_run(tmp_path / "run")
-    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    output = run_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
     kept = (TIME < 2 * HALF + 2e-6) | (TIME > 2 * HALF + 3e-6)
-    write_rows(folder / "ota_tran.dat", zip(TIME[kept], output[kept], TIME[kept], drive_for(TIME, STARTS)[kept]))
+    write_rows(folder / "ota_tran.dat", tran_rows(TIME[kept], output[kept], drive_for(TIME, STARTS)[kept]))
     code, values, message = run_post(folder)
     assert code != 0
     assert "settle_us" not in values
@@ -504,8 +1023,8 @@ def test_transient_gap_either_side_of_the_largest_step(tmp_path, slack, accepted
 def test_transient_end_either_side_of_the_stop_time(tmp_path, shortfall, accepted):
     folder = write_run(tmp_path / "run")
     time = TIME * (1 - shortfall)
-    output = settling_wave(time, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
-    write_rows(folder / "ota_tran.dat", zip(time, output, time, drive_for(time, STARTS)))
+    output = run_wave(time, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    write_rows(folder / "ota_tran.dat", tran_rows(time, output, drive_for(time, STARTS)))
     code, values, message = run_post(folder)
     if accepted:
         assert code == 0
@@ -620,7 +1139,7 @@ def test_a_step_that_never_settles_prints_the_half_period_of_the_setup(tmp_path,
     steps = [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))]
     k = 0 if rise else 1
     steps[k] = (steps[k][0], steps[k][1], 200e-6)
-    write_rows(folder / "ota_tran.dat", zip(TIME, settling_wave(TIME, steps), TIME, drive_for(TIME, STARTS)))
+    write_rows(folder / "ota_tran.dat", tran_rows(TIME, run_wave(TIME, steps), drive_for(TIME, STARTS)))
     code, values, _ = run_post(folder)
     assert code == 0
     assert values["settled"] == 0
@@ -637,21 +1156,24 @@ def test_transient_under_100_rows_is_refused(tmp_path):
     folder = write_run(tmp_path / "run")
     time = np.linspace(0, 187.5e-6, 99)
     drive = drive_for(time, STARTS)
-    write_rows(folder / "ota_tran.dat", zip(time, np.full_like(time, VCM), time, drive))
+    write_rows(folder / "ota_tran.dat", tran_rows(time, np.full_like(time, VCM), drive))
     code, values, message = run_post(folder)
     assert code != 0
     assert "settle_us" not in values
     assert "ota_tran.dat: 99 rows, at least 100 needed" in message
 
 
-def test_time_columns_that_differ_are_refused(tmp_path):
+@pytest.mark.parametrize("column", [2, 4])
+def test_time_columns_that_differ_are_refused(tmp_path, column):
     folder = write_run(tmp_path / "run")
-    output = settling_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
-    write_rows(folder / "ota_tran.dat", zip(TIME, output, TIME * 1.001, drive_for(TIME, STARTS)))
+    output = run_wave(TIME, [(HALF, STEP, tau_for(6e-6)), (2 * HALF, -STEP, tau_for(6e-6))])
+    table = np.array(list(tran_rows(TIME, output, drive_for(TIME, STARTS))))
+    table[:, column] *= 1.001
+    write_rows(folder / "ota_tran.dat", table)
     code, values, message = run_post(folder)
     assert code != 0
-    assert "settle_us" not in values
-    assert "the two time columns differ" in message
+    assert "settle_us" not in values and "wake_us" not in values
+    assert "ota_tran.dat: the three time columns differ" in message
 
 
 @pytest.mark.parametrize("beta, accepted", [(1.0, True), (1.0001, False), (0.0, False), (-0.3, False)])
@@ -703,6 +1225,9 @@ def test_garbled_setup_is_refused(tmp_path, changes, message):
     ("ota_unity.dat", "pm_deg"),
     ("ota_transfer.dat", "gbw_khz"),
     ("ota_tran.dat", "settle_us"),
+    ("ota_tran.dat", "wake_us"),
+    ("ota_noise.dat", "noise_uv"),
+    ("ota_idd.txt", "idd_ratio"),
     ("ota_swing_ac.dat", "swing_mv"),
     ("ota_swing_dc.dat", "swing_mv"),
 ])
@@ -718,7 +1243,11 @@ def test_missing_file_fails_and_prints_no_figure(tmp_path, name, figure):
 @pytest.mark.parametrize("name, figure, damage, message", [
     ("ota_unity.dat", "pm_deg", "1.0 2.0 garbage\n", "line 182: 'garbage' is not a number"),
     ("ota_transfer.dat", "gbw_khz", "1.0 2.0\n", "2 columns, expected 3"),
-    ("ota_tran.dat", "settle_us", "1e-3 nan 1e-3 0.6\n", "'nan' is not finite"),
+    ("ota_tran.dat", "settle_us", "1e-3 nan 1e-3 0.6 1e-3 1.2\n", "'nan' is not finite"),
+    ("ota_tran.dat", "wake_us", "1e-3 0.6 1e-3 0.6\n", "4 columns, expected 6"),
+    ("ota_noise.dat", "noise_uv", "1e6 garbage\n", "line 142: 'garbage' is not a number"),
+    ("ota_noise.dat", "noise_uv", "2e6 1e-7\n", "142 rows, the testbench wrote 141"),
+    ("ota_idd.txt", "idd_ratio", "idd_a 1e-6\n", "ota_idd.txt line 2: idd_a given twice"),
     ("ota_swing_ac.dat", "swing_mv", "0.1 1000 0\n", "92 rows, the testbench wrote 91"),
 ])
 def test_garbled_file_fails_and_prints_no_figure(tmp_path, name, figure, damage, message):

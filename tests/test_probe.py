@@ -8,9 +8,17 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
-from erisc import probe
+from conftest import CASES, DESIGN, ROOT, synth_record
+from erisc import netlist, probe
 from erisc.post import probe as post
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """Cell netlists of the hand sizing record, in place of the committed views."""
+    folder = tmp_path_factory.mktemp("probe_netlists")
+    netlist.render_all(DESIGN, folder, synth_record(), CASES / "sized_hand.json")
+    return folder / "cells"
 
 
 def run_folder(tmp_path, name="run", log="probe_log.txt", record="probe_tight.dat", setup="probe_setup.txt"):
@@ -399,10 +407,10 @@ def test_main_fails_on_a_refusal(tmp_path, capsys):
 # runner
 # ---------------------------------------------------------------------------
 
-def test_deck_of_the_tight_variant(tmp_path, monkeypatch):
+def test_deck_of_the_tight_variant(tmp_path, monkeypatch, cells):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     out = tmp_path / "tight"
-    probe.write(ROOT / "cells", "tight", 12, out)
+    probe.write(cells, "tight", 12, out)
     lines = (out / "probe.sp").read_text().splitlines()
     assert lines[0] == "fl_probe two-integrator switched-capacitor loop for the simulation cost probe"
     for line in [
@@ -411,8 +419,8 @@ def test_deck_of_the_tight_variant(tmp_path, monkeypatch):
         ".temp 27",
         ".param periods = 12",
         ".param edge = 10n",
-        f".include {ROOT / 'cells' / 'miller_ota.spice'}",
-        f".include {ROOT / 'cells' / 'tgate.spice'}",
+        f".include {cells / 'miller_ota_a.spice'}",
+        f".include {cells / 'tgate.spice'}",
         ".save v(V1) v(V2)",
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-17",
         "set num_threads=1",
@@ -426,12 +434,24 @@ def test_deck_of_the_tight_variant(tmp_path, monkeypatch):
         assert line in lines
     assert lines[-1] == ".end"
     assert "osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" in (out / ".spiceinit").read_text().splitlines()
+    assert not [line for line in lines if line.startswith(".include") and "miller_ota.spice" in line]
 
 
-def test_deck_of_the_plain_variant(tmp_path, monkeypatch):
+def test_deck_runs_two_group_a_opamps_at_the_nominal_bias(tmp_path, monkeypatch, cells):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    probe.write(cells, "plain", 4, tmp_path / "run")
+    lines = (tmp_path / "run" / "probe.sp").read_text().splitlines()
+    opamps = [line.split() for line in lines if line.startswith("Xop")]
+    assert [words[0] for words in opamps] == ["Xop1", "Xop2"]
+    assert all(words[-1] == "miller_ota_a" and "m=" not in " ".join(words) for words in opamps)
+    assert [line.split() for line in lines if line.startswith("Ib")] == [["Ib1", "0", "IB1", "25n"],
+                                                                          ["Ib2", "0", "IB2", "25n"]]
+
+
+def test_deck_of_the_plain_variant(tmp_path, monkeypatch, cells):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     out = tmp_path / "plain"
-    probe.write(ROOT / "cells", "plain", 80, out)
+    probe.write(cells, "plain", 80, out)
     lines = (out / "probe.sp").read_text().splitlines()
     assert "tran $&tstep $&tstop" in lines
     assert "let tstep = period / 100" in lines
@@ -443,44 +463,60 @@ def test_deck_of_the_plain_variant(tmp_path, monkeypatch):
     ("fastest", 80, r"unknown variant 'fastest'"),
     ("plain",   0,  r"periods 0 is not a positive count"),
 ])
-def test_deck_arguments_refused(tmp_path, monkeypatch, variant, periods, message):
+def test_deck_arguments_refused(tmp_path, monkeypatch, cells, variant, periods, message):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     with pytest.raises(probe.ProbeError, match=message):
-        probe.write(ROOT / "cells", variant, periods, tmp_path / "run")
+        probe.write(cells, variant, periods, tmp_path / "run")
 
 
-def test_one_period_accepted(tmp_path, monkeypatch):
+def test_one_period_accepted(tmp_path, monkeypatch, cells):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    probe.write(ROOT / "cells", "plain", 1, tmp_path / "run")
+    probe.write(cells, "plain", 1, tmp_path / "run")
     assert ".param periods = 1" in (tmp_path / "run" / "probe.sp").read_text().splitlines()
 
 
-def test_wrong_kit_refused(tmp_path, monkeypatch):
+def test_wrong_kit_refused(tmp_path, monkeypatch, cells):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(probe.ProbeError, match=r"nokit/ihp-sg13g2/libs\.tech/ngspice: no ngspice folder of the kit"):
-        probe.write(ROOT / "cells", "plain", 80, tmp_path / "run")
+        probe.write(cells, "plain", 80, tmp_path / "run")
 
 
-def test_unset_kit_refused(tmp_path, monkeypatch):
+def test_unset_kit_refused(tmp_path, monkeypatch, cells):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(probe.ProbeError, match=r"PDK_ROOT is not set"):
-        probe.write(ROOT / "cells", "plain", 80, tmp_path / "run")
+        probe.write(cells, "plain", 80, tmp_path / "run")
 
 
-def test_netlist_folder_without_tgate_refused(tmp_path, monkeypatch):
+def test_netlist_folder_without_tgate_refused(tmp_path, monkeypatch, cells):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    shutil.copy(ROOT / "cells" / "miller_ota.spice", netlists)
+    shutil.copy(cells / "miller_ota_a.spice", netlists)
     with pytest.raises(probe.ProbeError, match=r"netlists/tgate\.spice: no cell netlist"):
         probe.write(netlists, "plain", 80, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
 
 
-def test_used_run_folder_refused(tmp_path, monkeypatch):
+# A folder of the views before the op-amp was grouped holds miller_ota.spice,
+# whose subcircuit the loop no longer instantiates.
+@pytest.mark.parametrize("present", [("miller_ota.spice", "tgate.spice"), ("tgate.spice", "miller_ota_b.spice")])
+def test_netlist_folder_without_group_a_refused(tmp_path, monkeypatch, cells, present):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    probe.write(ROOT / "cells", "plain", 80, tmp_path / "run")
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for name in present:
+        source = cells / ("miller_ota_a.spice" if name == "miller_ota.spice" else name)
+        shutil.copy(source, netlists / name)
+    with pytest.raises(probe.ProbeError, match=r"netlists/miller_ota_a\.spice: no cell netlist"):
+        probe.write(netlists, "plain", 80, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_used_run_folder_refused(tmp_path, monkeypatch, cells):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    probe.write(cells, "plain", 80, tmp_path / "run")
     with pytest.raises(probe.ProbeError, match=r"probe\.sp exists, and every run needs its own folder"):
-        probe.write(ROOT / "cells", "save", 80, tmp_path / "run")
+        probe.write(cells, "save", 80, tmp_path / "run")
 
 
 # ---------------------------------------------------------------------------
@@ -489,10 +525,10 @@ def test_used_run_folder_refused(tmp_path, monkeypatch):
 
 # Three periods hold no whole cycle of the 200 Hz tone, so the plain run
 # prints its cost and sample figures and then fails on the gain figure.
-def test_three_periods_of_the_schematic_loop(tmp_path):
+def test_three_periods_of_the_schematic_loop(tmp_path, cells):
     tight, plain = tmp_path / "tight", tmp_path / "plain"
     for variant, out, extra, code in (("tight", tight, [], 0), ("plain", plain, ["--tight", str(tight)], 1)):
-        command = [sys.executable, "-m", "erisc.probe", "--netlists", str(ROOT / "cells"), "--variant", variant,
+        command = [sys.executable, "-m", "erisc.probe", "--netlists", str(cells), "--variant", variant,
                    "--periods", "3", "--out", str(out), *extra]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
         assert result.returncode == code, result.stderr

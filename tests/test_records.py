@@ -10,8 +10,8 @@ import sys
 
 import pytest
 
-from conftest import CASES, DESIGN
-from erisc import cli, netlist, probe, records, scnet, verify
+from conftest import CASES, DESIGN, synth_record
+from erisc import cli, netlist, probe, records, scnet, sized, verify
 from erisc import design as design_file
 from erisc.post import ota
 from erisc.post import probe as post_probe
@@ -230,16 +230,35 @@ OTA_SETUP = {
     "ac_stop_hz":      "1e+08",
     "ac_points":       "181",
     "swing_points":    "91",
+    "en_s":            "6.25e-05",
+    "release_s":       "0.0001875",
+    "noise_stop_hz":   "1e+06",
+    "noise_points":    "141",
+    "band_low_hz":     "0.1",
+    "band_high_hz":    "125",
+    "white_hz":        "1e+05",
+    "members":         "2",
+    "ibias_a":         "2.5e-08",
+    "member_s1_i1":    "2.25 2.06 11.3",
+    "member_s3_i1":    "3.42 2.33 8.77",
 }
 
 
 def ota_setup(folder, key=None, text=None):
+    # a member line keeps its first value, so that a bad second one is refused
+    if key is not None and key.startswith("member_"):
+        text = f"{OTA_SETUP[key].split()[0]} {text}"
     return setup_file(folder / "ota_setup.txt", OTA_SETUP, key, text)
 
 
 def test_ota_setup_control_is_read(tmp_path):
     setup = ota.read_setup(ota_setup(tmp_path))
     assert (setup["vcm"], setup["steps"], setup["ac_points"]) == (0.6, 2, 181)
+    assert (setup["members"], setup["noise_points"], setup["ibias_a"]) == (2, 141, 2.5e-08)
+    assert setup["member_figures"] == {
+        "s1_i1": {"white_gain": 2.25, "flicker_gain": 2.06, "folded_uv": 11.3},
+        "s3_i1": {"white_gain": 3.42, "flicker_gain": 2.33, "folded_uv": 8.77},
+    }
 
 
 @pytest.mark.parametrize("text", FILE_FORMS)
@@ -332,8 +351,8 @@ TOML_FORMS = [("inf", "inf"), ("+inf", "inf"), ("-inf", "-inf"), ("1e999", "inf"
 @pytest.mark.parametrize("old, new, key", [
     ("vdd     = 1.2", "vdd     = {}", "filter.vdd"),
     ("f3db_hz = 125.0", "f3db_hz = {}", "filter.f3db_hz"),
-    ("cc_w     = 20.0", "cc_w     = {}", "cell.miller_ota.cc_w"),
-    ("M3   = { w = 1.6,", "M3   = {{ w = {},", "cell.miller_ota.devices.M3.w"),
+    ("MN = { w = 0.3,", "MN = {{ w = {},", "cell.tgate.devices.MN.w"),
+    ("MP = { w = 0.3,", "MP = {{ w = {},", "cell.tgate.devices.MP.w"),
     ("MP = { w = 0.3, l = 0.5,", "MP = {{ w = 0.3, l = {},", "cell.tgate.devices.MP.l"),
 ])
 def test_design_refuses_non_finite(design_copy, old, new, key, text, shown):
@@ -394,6 +413,49 @@ def test_synthesis_record_refuses_non_finite(tmp_path, key, text, shown):
 def test_synthesis_record_keeps_the_largest_finite(tmp_path):
     record = synthesis_record(tmp_path / "synth.json", "load_pf", "1e308")
     assert netlist.opamp_worst(json.loads(record.read_text()))["load_pf"] == 1e308
+
+
+# ---------------------------------------------------------------------------
+# sizing record
+# ---------------------------------------------------------------------------
+
+def sizing_record(path, place, text):
+    """The hand sizing record with the number at place (a key path) written as text."""
+    record = json.loads((CASES / "sized_hand.json").read_text())
+    table = record
+    for key in place[:-1]:
+        table = table[key]
+    table[place[-1]] = "@number@"
+    path.write_text(json.dumps(record, indent=1).replace('"@number@"', text))
+    return path
+
+
+SIZING_PLACES = [
+    (("finger_w_um",), "sizing record.finger_w_um"),
+    (("ibias_na", "nominal"), "sizing record.ibias_na.nominal"),
+    (("groups", 0, "load_pf"), "sizing record.groups[0].load_pf"),
+    (("groups", 1, "beta_min"), "sizing record.groups[1].beta_min"),
+    (("groups", 0, "integrating_pf"), "sizing record.groups[0].integrating_pf"),
+    (("groups", 1, "cc", "w"), "sizing record.groups[1].cc.w"),
+    (("groups", 0, "devices", "M5", "l"), "sizing record.groups[0].devices.M5.l"),
+    (("groups", 1, "noise", "members", "s3_i2", "white_gain"),
+     "sizing record.groups[1].noise.members.s3_i2.white_gain"),
+    (("groups", 0, "predicted", "idd_ua"), "sizing record.groups[0].predicted.idd_ua"),
+]
+
+
+@pytest.mark.parametrize("text, shown", JSON_FORMS)
+@pytest.mark.parametrize("place, where", SIZING_PLACES, ids=[where.split(".", 1)[1] for _, where in SIZING_PLACES])
+def test_sizing_record_refuses_non_finite(tmp_path, place, where, text, shown):
+    record = sizing_record(tmp_path / "sized.json", place, text)
+    with pytest.raises(design_file.DesignError, match=rf"^{re.escape(where)}: expected a finite number, got {shown}$"):
+        netlist.render_all(DESIGN, tmp_path / "out", synth_record(), record)
+    assert not (tmp_path / "out").exists()
+
+
+def test_sizing_record_keeps_the_largest_finite(tmp_path):
+    record = sizing_record(tmp_path / "sized.json", ("groups", 0, "load_pf"), "1e308")
+    assert sized.load(record)["groups"][0]["load_pf"] == 1e308
 
 
 # ---------------------------------------------------------------------------

@@ -376,12 +376,34 @@ def test_missing_design_exits(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_gbw_row_follows_beta_min(built):
+    import re
     import tomllib
 
+    def check(config, floor_khz):
+        rows = [spec for spec in config.get("spec", []) if re.fullmatch(r"ota_[a-z]+_gbw", spec.get("name", ""))]
+        assert rows, "no ota_*_gbw row in the configuration"
+        for row in rows:
+            assert row["min"] >= floor_khz - 1e-9, f"{row['name']} must be at least {floor_khz:.1f} kHz"
+        return [row["name"] for row in rows]
+
+    # every group's row against the least feedback factor over all op-amps
     config = tomllib.loads((ROOT / "signoff" / "ecg_lpf.toml").read_text())
-    row = next(spec for spec in config["spec"] if spec["name"] == "ota_gbw")
     beta_min = min(opamp["beta_min"] for opamp in synth.opamp_loads(built).values())
-    assert row["min"] >= round(110.0 / beta_min, 1) - 1e-9, f"ota_gbw must be at least {110 / beta_min:.2f} kHz"
+    floor_khz = round(110.0 / beta_min, 1)
+    assert check(config, floor_khz) == ["ota_a_gbw", "ota_b_gbw"]
+
+    # no row, the old single row, and one row just under the floor
+    others = [spec for spec in config["spec"] if not spec["name"].endswith("_gbw")]
+    with pytest.raises(AssertionError, match="no ota_"):
+        check({"spec": others}, floor_khz)
+    with pytest.raises(AssertionError, match="no ota_"):
+        check({"spec": others + [{"name": "ota_gbw", "min": 245.8}]}, floor_khz)
+    with pytest.raises(AssertionError, match="no ota_"):
+        check({}, floor_khz)
+    for low in ("ota_a_gbw", "ota_b_gbw"):
+        rows = [{"name": name, "min": floor_khz - (0.1 if name == low else 0.0)} for name in ("ota_a_gbw", "ota_b_gbw")]
+        with pytest.raises(AssertionError, match=f"{low} must be at least {floor_khz:.1f} kHz"):
+            check({"spec": rows}, floor_khz)
 
 
 # ---------------------------------------------------------------------------

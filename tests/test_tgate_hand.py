@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from conftest import DESIGN, synth_record
+from conftest import CASES, DESIGN, synth_record
 from erisc import netlist
 
 VCM = 0.6
@@ -174,7 +174,7 @@ Xdut  A B C CB VDD VSS tgate
 @pytest.fixture(scope="module")
 def rendered(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    netlist.render_all(DESIGN, folder, synth_record())
+    netlist.render_all(DESIGN, folder, synth_record(), CASES / "sized_hand.json")
     return folder
 
 

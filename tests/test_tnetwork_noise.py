@@ -319,7 +319,7 @@ def test_garbled_setup_line_is_refused(held):
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    netlist.render_all(DESIGN, folder, synth_record())
+    netlist.render_all(DESIGN, folder, synth_record(), CASES / "sized_hand.json")
     return folder / "cells" / "tgate.spice"
 
 

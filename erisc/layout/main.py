@@ -180,14 +180,17 @@ def main(variables):
 
     from erisc.layout import miller_ota, primitives, tgate
 
+    # A generator draws the cell of its own name and every cell named
+    # after it with a group suffix (miller_ota_a, miller_ota_b).
     generators = {"tgate": tgate.build, "miller_ota": miller_ota.build}
-    if cell not in generators:
-        fail(f"no generator for cell '{cell}' (known: {', '.join(sorted(generators))})")
+    family = next((name for name in generators if cell == name or cell.startswith(name + "_")), None)
+    if family is None:
+        fail(f"no generator for cell '{cell}' (known: {', '.join(f'{name}, {name}_GROUP' for name in sorted(generators))})")
     try:
         circuit = read_circuit(netlist, cell)
         layout = db.Layout()
         layout.technology_name = "sg13g2"
-        top, summary = generators[cell](layout, circuit)
+        top, summary = generators[family](layout, circuit)
     except (NetlistError, primitives.LayoutError) as error:
         fail(str(error))
 

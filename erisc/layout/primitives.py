@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
@@ -220,6 +220,13 @@ GATE_VIA_Y = 330
 GATE_BAR_LEFT = -545
 FOOT_LEFT  = -600
 
+# A single finger of at least CENTRE_GATE_L takes its gate via above the gate,
+# clear of the S/D stubs on Metal2, so it needs no foot and can stand
+# FINGER_GAP from its left neighbour.
+CENTRE_GATE_L = 440
+CENTRE_BAR    = 200
+FINGER_GAP    = 300
+
 
 class Mos:
     """One sg13_lv MOS PCell with its gate strap; terminals in the cell's own coordinates.
@@ -228,9 +235,11 @@ class Mos:
     that faces the routing channel once placed.
     """
 
-    def __init__(self, canvas, device):
+    def __init__(self, canvas, device, centre_gate=False):
         self.device = device
         self.kind = MODELS[device.model]
+        self.centre_gate = centre_gate and device.ng == 1 and device.l * 1000 >= CENTRE_GATE_L
+        self.gap = FINGER_GAP if self.centre_gate else DEVICE_GAP
         params = {"w": um_text(device.w), "l": um_text(device.l), "ng": int(device.ng)}
         pcell = canvas.pcell(self.kind, params)
         self.cell = canvas.layout.create_cell(f"{canvas.name}_{device.name}")
@@ -247,7 +256,7 @@ class Mos:
         if len(strips) != device.ng + 1 or len(gates) != device.ng:
             raise LayoutError(f"{device.name}: the {self.kind} PCell drew {len(strips)} S/D strips and "
                               f"{len(gates)} gates for ng={device.ng}")
-        self._gate_strap(canvas, gates)
+        gate_x = self._gate_strap(canvas, gates)
 
         # S/D access: a Via1 on each strip, alternately source and drain. The
         # Metal1 pad reaches away from the gate so that a short strip still
@@ -257,9 +266,8 @@ class Mos:
         for index, strip in enumerate(strips):
             x = snap(strip.center().x)
             canvas.rect("Metal1", x - STUB_CAP, y - STUB_CAP - 70, x + STUB_CAP, y + STUB_CAP, self.cell)
-            net = device.source if index % 2 == 0 else device.drain
-            self.terminals.append((net, x, y))
-        self.terminals.append((device.gate, GATE_VIA_X, self.finger + GATE_VIA_Y))
+            self.terminals.append(("source" if index % 2 == 0 else "drain", x, y))
+        self.terminals.append(("gate", gate_x, self.finger + GATE_VIA_Y))
 
     def _gate_strap(self, canvas, gates):
         wf, cell = self.finger, self.cell
@@ -274,24 +282,56 @@ class Mos:
                 canvas.rect("GatPoly", gate.left, gate.top - GRID, gate.right, wf + POLY_STRAP[0], cell)
         for x in centres:
             canvas.rect("Cont", x - half, wf + GATE_CONT[0], x + half, wf + GATE_CONT[1], cell)
-        canvas.rect("Metal1", GATE_BAR_LEFT, wf + GATE_BAR[0], centres[-1] + half + 50, wf + GATE_BAR[1], cell)
-        canvas.square("Via1", GATE_VIA_X, wf + GATE_VIA_Y, VIA, cell)
+        if self.centre_gate:
+            gate_x = centres[0]
+            canvas.rect("Metal1", gate_x - CENTRE_BAR, wf + GATE_BAR[0], gate_x + CENTRE_BAR, wf + GATE_BAR[1], cell)
+        else:
+            gate_x = GATE_VIA_X
+            canvas.rect("Metal1", GATE_BAR_LEFT, wf + GATE_BAR[0], centres[-1] + half + 50, wf + GATE_BAR[1], cell)
+        canvas.square("Via1", gate_x, wf + GATE_VIA_Y, VIA, cell)
+        return gate_x
 
 
-def place(canvas, mos, x, row_y, facing):
-    """Place mos with its gate-side Activ edge on row_y; the gate strap faces up or down.
+@dataclass
+class Slot:
+    """One placement of a device cell in a row.
+
+    flip exchanges source and drain, which mirrors a single finger as far as
+    the wiring goes, since the PCell is symmetric.
+    """
+
+    mos: Mos
+    flip: bool = False
+
+    @property
+    def width(self):
+        return self.mos.width
+
+    @property
+    def gap(self):
+        return self.mos.gap
+
+    def net(self, role):
+        if self.flip and role != "gate":
+            role = "drain" if role == "source" else "source"
+        return getattr(self.mos.device, role)
+
+
+def place(canvas, slot, x, row_y, facing):
+    """Place a slot with its gate-side Activ edge on row_y; the gate strap faces up or down.
 
     Returns the terminals as (net, x, y) in top-cell coordinates; each y is the Via1 centre.
     """
+    mos = slot.mos
     if facing == "up":
         trans = db.Trans(db.Trans.R0, x, row_y - mos.finger)
     else:
         trans = db.Trans(db.Trans.M0, x, row_y + mos.finger)
     canvas.top.insert(db.CellInstArray(mos.cell.cell_index(), trans))
     placed = []
-    for net, local_x, local_y in mos.terminals:
+    for role, local_x, local_y in mos.terminals:
         point = trans * db.Point(local_x, local_y)
-        placed.append((net, point.x, point.y))
+        placed.append((slot.net(role), point.x, point.y))
     return placed
 
 
@@ -334,123 +374,146 @@ CAP_SIDE_MIN  = 3000
 
 
 class Row:
-    """Devices side by side with one orientation; y is the Activ edge on the channel side."""
+    """Slots side by side with one orientation; y is the Activ edge on the channel side."""
 
-    def __init__(self, kind, devices):
+    def __init__(self, kind, slots):
         self.kind = kind
-        self.devices = devices
-        self.finger = max(mos.finger for mos in devices)
+        self.slots = slots
+        self.finger = max(slot.mos.finger for slot in slots)
         self.facing = None
         self.y = None
 
     @property
     def nets(self):
         nets = []
-        for mos in self.devices:
-            for net in (mos.device.source, mos.device.gate, mos.device.drain):
+        for slot in self.slots:
+            for role in ("source", "gate", "drain"):
+                net = slot.net(role)
                 if net not in nets:
                     nets.append(net)
         return nets
 
 
+def row_length(slots):
+    return sum(slot.width for slot in slots) + sum(slot.gap for slot in slots[1:])
+
+
+# ---------------------------------------------------------------------------
+# plans and row filling
+# ---------------------------------------------------------------------------
+
+def kind_devices(circuit, kind):
+    return {device.name: device for device in circuit.devices if MODELS[device.model] == kind}
+
+
+def plan_groups(circuit, plan, kind):
+    """The plan's groups of one device type as Device lists, netlist devices beyond the plan appended."""
+    devices = kind_devices(circuit, kind)
+    if not devices:
+        raise LayoutError(f"{circuit.name}: no {kind} device to place")
+    groups = [list(item) if isinstance(item, (tuple, list)) else [item] for item in plan]
+    named = [name for group in groups for name in group]
+    missing = [name for name in named if name not in devices]
+    if missing:
+        raise LayoutError(f"{circuit.name}: the plan places {', '.join(missing)}, which the netlist lacks")
+    groups += [[name] for name in devices if name not in named]
+    return [[devices[name] for name in group] for group in groups]
+
+
+def body_net(circuit, kind):
+    bodies = {device.body for device in kind_devices(circuit, kind).values()}
+    if len(bodies) != 1:
+        raise LayoutError(f"{circuit.name}: {kind} bodies on {sorted(bodies)}; one well net per row is drawn")
+    return bodies.pop()
+
+
+def fill_rows(canvas, groups, limit):
+    """Fill rows in plan order to about equal length, splitting a long device at its fingers.
+
+    A group of more than one device is never split or folded apart. Returns
+    the rows as lists of slots.
+    """
+    whole = {device.name: Mos(canvas, device) for group in groups for device in group}
+    total = sum(mos.width + DEVICE_GAP for mos in whole.values())
+    count = max(1, math.ceil(total / limit))
+    target = total / count
+    rows, current, used = [], [], 0
+
+    for group in groups:
+        if len(group) > 1 or group[0].ng == 1:
+            length = sum(whole[device.name].width + DEVICE_GAP for device in group)
+            if current and used + length / 2 > target and len(rows) < count - 1:
+                rows.append(current)
+                current, used = [], 0
+            current += [Slot(whole[device.name]) for device in group]
+            used += length
+            continue
+
+        device = group[0]
+        per_finger = (whole[device.name].width + DEVICE_GAP) / device.ng
+        left, parts = device.ng, 0
+        while left:
+            if len(rows) == count - 1:
+                take = left
+            else:
+                take = min(left, max(0, round((target - used) / per_finger)))
+                if take == 0 and current:
+                    rows.append(current)
+                    current, used = [], 0
+                    continue
+                take = max(take, 1)
+            if take == device.ng:
+                piece = whole[device.name]
+            else:
+                parts += 1
+                part = replace(device, name=f"{device.name}_{parts}", w=device.w * take / device.ng, ng=take)
+                piece = Mos(canvas, part)
+            current.append(Slot(piece))
+            used += per_finger * take
+            left -= take
+            if left:
+                rows.append(current)
+                current, used = [], 0
+        if parts:
+            canvas.layout.delete_cell(whole[device.name].cell.cell_index())
+    if current:
+        rows.append(current)
+    return rows
+
+
 class RowStack:
     """NMOS rows below, PMOS rows above, in pairs that face a shared channel.
 
-    Rows longer than row_limit_um are folded, and a device is split at its
-    fingers where a fold falls inside it (the parts are parallel devices). A
-    group given as a tuple in a plan is never split or folded apart. Every
-    device terminal is brought into its channel on its own Metal2 stub and
-    ends on the Metal3 track of its net, in a band of tracks that serves that
-    row alone. A net that meets more than one band, tie or capacitor plate
-    gets a Metal4 spine to the right of the rows, and the capacitors stand
-    in a column right of the spines. guard is "ring" (closed ptap ring
-    around everything, capacitors included, and an ntap ring around the
-    n-well) or "bar" (tie bars only, capacitors outside them).
+    rows holds the slots of each row, bottom row first, for "nmos" and
+    "pmos". Every device terminal is brought into its channel on its own
+    Metal2 stub and ends on the Metal3 track of its net, in a band of tracks
+    that serves that row alone. A net that meets more than one band, tie or
+    capacitor plate gets a Metal4 spine to the right of the rows, and the
+    capacitors stand in a column right of the spines. guard is "ring" (closed
+    ptap ring around everything, capacitors included, and an ntap ring around
+    the n-well) or "bar" (tie bars only, capacitors outside them). align puts
+    the rows flush "left" or flush "right", against the spines. Each track of
+    a net in spaced keeps an empty track pitch to its neighbours in the band.
     """
 
-    def __init__(self, canvas, circuit, nmos_plan, pmos_plan, guard, row_limit_um):
+    def __init__(self, canvas, circuit, rows, guard, align="left", spaced=()):
         if guard not in ("ring", "bar"):
             raise LayoutError(f"unknown guard style {guard!r}")
+        if align not in ("left", "right"):
+            raise LayoutError(f"unknown row alignment {align!r}")
         self.canvas = canvas
         self.circuit = circuit
         self.guard = guard
-        self.limit = snap(row_limit_um * 1000)
-        self.plans = {"nmos": self._groups(nmos_plan, "nmos"), "pmos": self._groups(pmos_plan, "pmos")}
-        self.ties = {"ptap": self._body("nmos"), "ntap": self._body("pmos")}
+        self.align = align
+        self.spaced = set(spaced)
+        self.rows = {kind: [Row(kind, slots) for slots in rows[kind] if slots] for kind in ("nmos", "pmos")}
+        self.ties = {"ptap": body_net(circuit, "nmos"), "ntap": body_net(circuit, "pmos")}
         self.summary = {}
         self._ys, self._track_span, self._spine_span = {}, {}, {}
-
-    def _groups(self, plan, kind):
-        devices = {device.name: device for device in self.circuit.devices if MODELS[device.model] == kind}
-        if not devices:
-            raise LayoutError(f"{self.circuit.name}: no {kind} device to place")
-        groups = [list(item) if isinstance(item, (tuple, list)) else [item] for item in plan]
-        named = [name for group in groups for name in group]
-        missing = [name for name in named if name not in devices]
-        if missing:
-            raise LayoutError(f"{self.circuit.name}: the plan places {', '.join(missing)}, which the netlist lacks")
-        groups += [[name] for name in devices if name not in named]
-        return [[devices[name] for name in group] for group in groups]
-
-    def _body(self, kind):
-        bodies = {device.body for group in self.plans[kind] for device in group}
-        if len(bodies) != 1:
-            raise LayoutError(f"{self.circuit.name}: {kind} bodies on {sorted(bodies)}; one well net per row is drawn")
-        return bodies.pop()
 
     # -----------------------------------------------------------------------
     # rows
     # -----------------------------------------------------------------------
-
-    def _rows(self, kind):
-        """Fill rows in plan order to about equal length, splitting a long device at its fingers."""
-        canvas, groups = self.canvas, self.plans[kind]
-        whole = {device.name: Mos(canvas, device) for group in groups for device in group}
-        total = sum(mos.width + DEVICE_GAP for mos in whole.values())
-        count = max(1, math.ceil(total / self.limit))
-        target = total / count
-        rows, current, used = [], [], 0
-
-        for group in groups:
-            if len(group) > 1 or group[0].ng == 1:
-                length = sum(whole[device.name].width + DEVICE_GAP for device in group)
-                if current and used + length / 2 > target and len(rows) < count - 1:
-                    rows.append(current)
-                    current, used = [], 0
-                current += [whole[device.name] for device in group]
-                used += length
-                continue
-
-            device = group[0]
-            per_finger = (whole[device.name].width + DEVICE_GAP) / device.ng
-            left, parts = device.ng, 0
-            while left:
-                if len(rows) == count - 1:
-                    take = left
-                else:
-                    take = min(left, max(0, round((target - used) / per_finger)))
-                    if take == 0 and current:
-                        rows.append(current)
-                        current, used = [], 0
-                        continue
-                    take = max(take, 1)
-                if take == device.ng:
-                    piece = whole[device.name]
-                else:
-                    parts += 1
-                    part = replace(device, name=f"{device.name}_{parts}", w=device.w * take / device.ng, ng=take)
-                    piece = Mos(canvas, part)
-                current.append(piece)
-                used += per_finger * take
-                left -= take
-                if left:
-                    rows.append(current)
-                    current, used = [], 0
-            if parts:
-                canvas.layout.delete_cell(whole[device.name].cell.cell_index())
-        if current:
-            rows.append(current)
-        return [Row(kind, devices) for devices in rows]
 
     @staticmethod
     def _pairs(rows):
@@ -479,6 +542,7 @@ class RowStack:
         bands = []
         well_bottom = None
         y, last, previous = half, "tie", None
+        spaced_before = False
 
         def tie(kind, gap):
             nonlocal y, last
@@ -504,8 +568,10 @@ class RowStack:
                 tracks = {}
                 for net in row.nets:
                     y += {"front": CHANNEL_GAP, "track": TRACK_PITCH, "back": BACK_TO_TRACK}[last]
+                    if last == "track" and (net in self.spaced or spaced_before):
+                        y += TRACK_PITCH
                     tracks[net] = y
-                    last = "track"
+                    last, spaced_before = "track", net in self.spaced
                 bands.append((row, tracks))
             if upper is not None:
                 if entering and lower is None and ring:
@@ -554,19 +620,20 @@ class RowStack:
 
     def build(self):
         canvas, ring, half = self.canvas, self.guard == "ring", TAP_ACTIV // 2
-        rows = {kind: self._rows(kind) for kind in ("nmos", "pmos")}
+        rows = self.rows
         pairs = self._pairs(rows)
         ties, bands, well_bottom, well_top = self._stack(pairs)
         landings = self._landings(ties)
 
-        # x placement, every row left aligned
+        # x placement
         origin = {}
+        devices_right = max(row_length(row.slots) for row in rows["nmos"] + rows["pmos"])
         for row in rows["nmos"] + rows["pmos"]:
-            x = 0
-            for mos in row.devices:
-                origin[id(mos)] = x
-                x += mos.width + DEVICE_GAP
-        devices_right = max(origin[id(mos)] + mos.width for row in rows["nmos"] + rows["pmos"] for mos in row.devices)
+            x = 0 if self.align == "left" else (devices_right - row_length(row.slots)) // GRID * GRID
+            for index, slot in enumerate(row.slots):
+                x += slot.gap if index else 0
+                origin[id(slot)] = x
+                x += slot.width
         spines = self._spine_nets(bands, landings)
         spine_x = {net: devices_right + DEVICE_GAP + index * SPINE_PITCH for index, net in enumerate(spines)}
         last_spine = max(spine_x.values(), default=devices_right)
@@ -574,8 +641,8 @@ class RowStack:
         # devices and stubs
         touched = {}
         for row, tracks in bands:
-            for mos in row.devices:
-                for net, x, y_via in place(canvas, mos, origin[id(mos)], row.y, row.facing):
+            for slot in row.slots:
+                for net, x, y_via in place(canvas, slot, origin[id(slot)], row.y, row.facing):
                     stub(canvas, x, y_via, tracks[net])
                     touched.setdefault((id(row), net), []).append(x)
 
@@ -640,13 +707,14 @@ class RowStack:
         self._labels(landings, guard_box)
         bbox = canvas.top.bbox()
         self.summary = {
-            "devices": sum(len(row.devices) for row in rows["nmos"] + rows["pmos"]),
+            "devices": sum(len(row.slots) for row in rows["nmos"] + rows["pmos"]),
             "rows": len(rows["nmos"]) + len(rows["pmos"]),
             "capacitors": len(self.circuit.capacitors),
             "tracks": sum(len(tracks) for _, tracks in bands),
             "spines": len(spine_x),
             "width_um": bbox.width() / 1000.0,
             "height_um": bbox.height() / 1000.0,
+            "area_um2": bbox.width() * bbox.height() / 1e6,
         }
         return self.summary
 

@@ -17,9 +17,24 @@ STEP_MIN_FRACTION = 0.5
 WINDOW_TOLERANCE = 1e-6
 SWING_FLOOR_DB = 60.0
 
+WAKE_BAND = 10e-3
+WAKE_TAIL = 0.05
+WAKE_LEVEL_BAND = 50e-3
+PARK_BAND = 10e-3
+EN_RISE_MIN = 0.5
+EDGE_TOLERANCE = 1e-3
+POINTS_MIN = 10
+
+SWEEP_TOLERANCE = 1e-6
+FLOOR_SLACK = 1e-6
+
 
 class PostError(Exception):
     """A data file that is missing or garbled, or a result that can't be decided."""
+
+
+class Note(str):
+    """A line printed as a comment beside the figures."""
 
 
 # ---------------------------------------------------------------------------
@@ -27,24 +42,66 @@ class PostError(Exception):
 # ---------------------------------------------------------------------------
 
 SETUP_KEYS = ("beta_min", "vcm", "step_v", "half_period_s", "tran_stop_s", "tran_max_step_s",
-              "steps", "ac_stop_hz", "ac_points", "swing_points")
+              "steps", "ac_stop_hz", "ac_points", "swing_points", "en_s", "release_s",
+              "noise_stop_hz", "noise_points", "band_low_hz", "band_high_hz", "white_hz",
+              "members", "ibias_a")
+MEMBER_PREFIX = "member_"
+MEMBER_VALUES = ("white_gain", "flicker_gain", "folded_uv")
 STEPS = 2
 
 
+def _member_keys(path):
+    """Names of the member lines of a setup file, in their order."""
+    path = Path(path)
+    if not path.is_file():
+        return ()
+    keys = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and words[0].startswith(MEMBER_PREFIX) and words[0] not in keys:
+            keys.append(words[0])
+    return tuple(keys)
+
+
 def read_setup(path):
-    setup = records.read_setup(path, SETUP_KEYS, error=PostError)
+    keys = _member_keys(path)
+    setup = records.read_setup(path, SETUP_KEYS + keys, lists=keys, error=PostError)
     name = Path(path).name
     if not 0 < setup["beta_min"] <= 1:
         raise PostError(f"{name}: beta_min {setup['beta_min']} is outside (0, 1]")
-    for key in ("step_v", "half_period_s", "tran_stop_s", "tran_max_step_s", "ac_stop_hz"):
+    for key in ("step_v", "half_period_s", "tran_stop_s", "tran_max_step_s", "ac_stop_hz",
+                "en_s", "noise_stop_hz", "band_low_hz", "white_hz", "ibias_a"):
         if setup[key] <= 0:
             raise PostError(f"{name}: {key} {setup[key]} is not positive")
-    for key in ("steps", "ac_points", "swing_points"):
+    for key in ("steps", "ac_points", "swing_points", "noise_points", "members"):
         if setup[key] != int(setup[key]) or setup[key] < 1:
             raise PostError(f"{name}: {key} {setup[key]:g} is not a whole count")
         setup[key] = int(setup[key])
     if setup["steps"] != STEPS:
         raise PostError(f"{name}: the testbench states {setup['steps']} steps, and one rising and one falling are read")
+
+    # event and band order
+    if not setup["en_s"] < setup["release_s"] < setup["tran_stop_s"]:
+        raise PostError(f"{name}: EN at {setup['en_s']:g} s, release at {setup['release_s']:g} s and stop at "
+                        f"{setup['tran_stop_s']:g} s are not in order")
+    if not setup["band_low_hz"] < setup["band_high_hz"] < setup["white_hz"] <= setup["noise_stop_hz"]:
+        raise PostError(f"{name}: band {setup['band_low_hz']:g} to {setup['band_high_hz']:g} Hz, white point "
+                        f"{setup['white_hz']:g} Hz and sweep end {setup['noise_stop_hz']:g} Hz are not in order")
+
+    # members
+    if len(keys) != setup["members"]:
+        raise PostError(f"{name}: {len(keys)} member lines, the testbench states {setup['members']}")
+    members = {}
+    for key in keys:
+        values = setup.pop(key)
+        if len(values) != len(MEMBER_VALUES):
+            raise PostError(f"{name}: {key} has {len(values)} values, expected {len(MEMBER_VALUES)} "
+                            f"({', '.join(MEMBER_VALUES)})")
+        for label, value in zip(MEMBER_VALUES, values):
+            if value <= 0:
+                raise PostError(f"{name}: {label} {value:g} of {key} is not positive")
+        members[key[len(MEMBER_PREFIX):]] = dict(zip(MEMBER_VALUES, values))
+    setup["member_figures"] = members
     return setup
 
 
@@ -164,6 +221,123 @@ def settling(time, output, drive, step_expected, half_period):
 
 
 # ---------------------------------------------------------------------------
+# wake
+# ---------------------------------------------------------------------------
+
+def enable_edge(time, enable):
+    """Time at which EN first crosses half way from its first to its last level."""
+    low, high = float(enable[0]), float(enable[-1])
+    if high - low < EN_RISE_MIN:
+        raise PostError(f"EN goes from {low:.4g} V to {high:.4g} V, not a rise of at least {EN_RISE_MIN:g} V")
+    middle = 0.5 * (low + high)
+    k = int(np.argmax(enable >= middle))
+    share = (middle - enable[k - 1]) / (enable[k] - enable[k - 1])
+    return float(time[k - 1] + share * (time[k] - time[k - 1]))
+
+
+def wake(time, output, edge, release, vcm):
+    """(seconds from the EN edge, woke, parked level) of a wake in reset.
+
+    OUT must sit at VSS before the edge, because a dead bias leaves it there.
+    The settled level is the mean over the last part of the window up to the
+    release. A wake whose output ends away from VCM or is not inside the band
+    over that time is given the window.
+    """
+    before = time < edge
+    if np.count_nonzero(before) < POINTS_MIN:
+        raise PostError(f"fewer than {POINTS_MIN} points before the EN edge at {edge:.9g} s")
+    parked = float(np.max(np.abs(output[before])))
+    if parked > PARK_BAND:
+        raise PostError(f"OUT is {parked * 1e3:.4g} mV from VSS before the EN edge, so power-down does not park it there")
+
+    inside = (time >= edge) & (time <= release)
+    if np.count_nonzero(inside) < POINTS_MIN:
+        raise PostError(f"fewer than {POINTS_MIN} points from the EN edge at {edge:.9g} s to the release at {release:.9g} s")
+    t, v = time[inside], output[inside]
+    window = release - edge
+    tail = t >= release - WAKE_TAIL * window
+    if np.count_nonzero(tail) < POINTS_MIN:
+        raise PostError(f"fewer than {POINTS_MIN} points in the last {WAKE_TAIL:.0%} of the wake window")
+    settled = float(np.mean(v[tail]))
+    error = np.abs(v - settled)
+    if abs(settled - vcm) > WAKE_LEVEL_BAND or np.any(error[tail] > WAKE_BAND):
+        return window, False, parked
+    outside = np.nonzero(error > WAKE_BAND)[0]
+    if len(outside) == 0:
+        return float(t[0] - edge), True, parked
+    k = outside[-1]
+    share = (error[k] - WAKE_BAND) / (error[k] - error[k + 1])
+    return float(t[k] + share * (t[k + 1] - t[k]) - edge), True, parked
+
+
+# ---------------------------------------------------------------------------
+# noise
+# ---------------------------------------------------------------------------
+
+def band_power(frequency, density, low, high):
+    """Integral of the density squared from low to high (V^2), a power law between neighbouring points."""
+    if low < frequency[0] * (1 - SWEEP_TOLERANCE) or high > frequency[-1] * (1 + SWEEP_TOLERANCE):
+        raise PostError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+                        f"{low:g} to {high:g} Hz")
+    power = np.asarray(density, dtype=float) ** 2
+    total = 0.0
+    for k in range(len(frequency) - 1):
+        f1, f2 = frequency[k], frequency[k + 1]
+        start, stop = max(f1, low), min(f2, high)
+        if stop <= start:
+            continue
+        slope = math.log(power[k + 1] / power[k]) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += power[k] * f1 * math.log(stop / start)
+        else:
+            total += power[k] * f1 / (slope + 1) * ((stop / f1) ** (slope + 1) - (start / f1) ** (slope + 1))
+    return total
+
+
+def density_at(frequency, density, at):
+    """Density at one frequency of the sweep, log-log between neighbouring points."""
+    if at < frequency[0] * (1 - SWEEP_TOLERANCE) or at > frequency[-1] * (1 + SWEEP_TOLERANCE):
+        raise PostError(f"{at:g} Hz lies outside the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    at = min(max(at, frequency[0]), frequency[-1])
+    return float(math.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
+
+
+def noise_split(frequency, density, low, high, white_hz):
+    """(total, white, flicker) input noise over the band in volts rms."""
+    total = band_power(frequency, density, low, high)
+    white = density_at(frequency, density, white_hz) ** 2 * (high - low)
+    flicker = total - white
+    if flicker < -FLOOR_SLACK * total:
+        raise PostError(f"the band holds {math.sqrt(total) * 1e6:.4g} uV, less than the "
+                        f"{math.sqrt(white) * 1e6:.4g} uV of the floor at {white_hz:g} Hz, "
+                        "so that point is not in the white floor")
+    return math.sqrt(total), math.sqrt(white), math.sqrt(max(flicker, 0.0))
+
+
+def member_noise(members, white_uv, flicker_uv):
+    """{member: noise at the filter input in uV} from each member's noise gains and folded noise."""
+    return {
+        name: math.sqrt((figure["flicker_gain"] * flicker_uv) ** 2
+                        + figure["white_gain"] ** 2 * (white_uv ** 2 + figure["folded_uv"] ** 2))
+        for name, figure in members.items()
+    }
+
+
+def read_noise(path, points, stop_hz):
+    """Frequency and input-referred density of the whole noise sweep."""
+    name = Path(path).name
+    table = read_table(path, 2, rows=points)
+    frequency, density = table[:, 0], table[:, 1]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise PostError(f"{name}: frequencies are not positive and rising")
+    if abs(frequency[-1] / stop_hz - 1) > SWEEP_TOLERANCE:
+        raise PostError(f"{name}: the sweep ends at {frequency[-1]:g} Hz, not at the testbench's {stop_hz:g} Hz")
+    if np.any(density <= 0):
+        raise PostError(f"{name}: the density is not positive at some frequency")
+    return frequency, density
+
+
+# ---------------------------------------------------------------------------
 # swing
 # ---------------------------------------------------------------------------
 
@@ -200,6 +374,19 @@ def swing(level, gain_db, vcm, floor_db=SWING_FLOOR_DB):
 # figures
 # ---------------------------------------------------------------------------
 
+def read_transient(path, setup):
+    """Time, output, step drive and EN of the whole transient record."""
+    name = Path(path).name
+    table = read_table(path, 6, rows_min=100)
+    if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
+        raise PostError(f"{name}: the three time columns differ")
+    time = table[:, 0]
+    records.check_spacing(time, setup["tran_max_step_s"], name, PostError)
+    if time[-1] < setup["tran_stop_s"] * (1 - 1e-6):
+        raise PostError(f"{name} ends at {time[-1]:g} s, before the testbench's stop time {setup['tran_stop_s']:g} s")
+    return time, table[:, 1], table[:, 3], table[:, 5]
+
+
 def figures(folder):
     """Yield (name, value) pairs, or a PostError in place of each figure that can't be had."""
     folder = Path(folder)
@@ -226,18 +413,54 @@ def figures(folder):
         yield error
 
     try:
-        table = read_table(folder / "ota_tran.dat", 4, rows_min=100)
-        if not np.array_equal(table[:, 0], table[:, 2]):
-            raise PostError("ota_tran.dat: the two time columns differ")
-        time, output, drive = table[:, 0], table[:, 1], table[:, 3]
-        records.check_spacing(time, setup["tran_max_step_s"], "ota_tran.dat", PostError)
-        if time[-1] < setup["tran_stop_s"] * (1 - 1e-6):
-            raise PostError(f"ota_tran.dat ends at {time[-1]:g} s, before the testbench's stop time {setup['tran_stop_s']:g} s")
-        steps = settling(time, output, drive, setup["step_v"], setup["half_period_s"])
-        yield "settle_us", max(steps["rise"][0], steps["fall"][0]) * 1e6
-        yield "settle_rise_us", steps["rise"][0] * 1e6
-        yield "settle_fall_us", steps["fall"][0] * 1e6
-        yield "settled", float(steps["rise"][1] and steps["fall"][1])
+        transient = read_transient(folder / "ota_tran.dat", setup)
+    except PostError as error:
+        yield error
+        transient = None
+
+    if transient is not None:
+        time, output, drive, enable = transient
+        try:
+            steps = settling(time, output, drive, setup["step_v"], setup["half_period_s"])
+            yield "settle_us", max(steps["rise"][0], steps["fall"][0]) * 1e6
+            yield "settle_rise_us", steps["rise"][0] * 1e6
+            yield "settle_fall_us", steps["fall"][0] * 1e6
+            yield "settled", float(steps["rise"][1] and steps["fall"][1])
+        except PostError as error:
+            yield error
+
+        try:
+            edge = enable_edge(time, enable)
+            if abs(edge - setup["en_s"]) > EDGE_TOLERANCE * setup["half_period_s"]:
+                raise PostError(f"ota_tran.dat: EN rises at {edge:.9g} s, not at the testbench's {setup['en_s']:.9g} s")
+            seconds, woke, parked = wake(time, output, edge, setup["release_s"], setup["vcm"])
+            yield "wake_us", seconds * 1e6
+            yield "woke", float(woke)
+            yield "parked_mv", parked * 1e3
+        except PostError as error:
+            yield error
+
+    try:
+        frequency, density = read_noise(folder / "ota_noise.dat", setup["noise_points"], setup["noise_stop_hz"])
+        total, white, flicker = noise_split(frequency, density, setup["band_low_hz"], setup["band_high_hz"],
+                                            setup["white_hz"])
+        members = setup["member_figures"]
+        noise = member_noise(members, white * 1e6, flicker * 1e6)
+        worst = max(noise, key=noise.get)
+        yield "noise_in_uv", total * 1e6
+        yield "noise_white_uv", white * 1e6
+        yield "noise_flicker_uv", flicker * 1e6
+        yield "folded_uv", max(figure["folded_uv"] * figure["white_gain"] for figure in members.values())
+
+        # the group's members add in power at the filter input
+        yield "noise_uv", math.sqrt(sum(value ** 2 for value in noise.values()))
+        yield Note(f"the largest share of noise_uv is that of {worst}, {noise[worst]:.2f} uV")
+    except PostError as error:
+        yield error
+
+    try:
+        measured = records.read_setup(folder / "ota_idd.txt", ("idd_a",), error=PostError)
+        yield "idd_ratio", -measured["idd_a"] / setup["ibias_a"]
     except PostError as error:
         yield error
 
@@ -271,7 +494,15 @@ def main(argv=None):
     if not folder:
         print("ota: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    return records.print_figures(figures(folder), PostError, "ota")
+    return records.print_figures(_noted(figures(folder)), PostError, "ota")
+
+
+def _noted(items):
+    for item in items:
+        if isinstance(item, Note):
+            print(f"# {item}")
+        else:
+            yield item
 
 
 if __name__ == "__main__":

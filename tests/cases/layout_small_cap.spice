@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* layout_small_cap.spice  miller_ota with a Miller capacitor 2.5 um high
+* layout_small_cap.spice  miller_ota with a Miller capacitor 2.99 um high
 * ---------------------------------------------------------------------------
 
 .subckt miller_ota INP INN OUT IBIAS EN VDD VSS
@@ -17,7 +17,7 @@ XM5 tail IBIAS VSS VSS sg13_lv_nmos w=0.96u l=8u ng=1
 * output stage and compensation
 XM6 OUT x1 VDD VDD sg13_lv_pmos w=27.2u l=0.5u ng=17
 XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=7.68u l=8u ng=12
-XCC x1 OUT cap_cmim w=20u l=2.5u
+XCC x1 OUT cap_cmim w=20u l=2.99u
 
 * power-down
 XMIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

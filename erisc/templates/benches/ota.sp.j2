@@ -1,9 +1,9 @@
-miller_ota testbench: charge-transfer settling, loop gain, swing and supply current
+{{ group.cell }} testbench: wake, charge-transfer settling, loop gain, noise, swing and supply current
 * ---------------------------------------------------------------------------
-* ota.sp  miller_ota in charge-transfer feedback with its largest load
+* ota_{{ group.name }}.sp  {{ group.cell }} in charge-transfer feedback with its largest load
 * ---------------------------------------------------------------------------
-* rendered by erisc netlist from {{ source }} and {{ design_file }}
-{% set c = cells.miller_ota %}
+* rendered by erisc netlist from {{ source }}, {{ design_file }} and {{ sized_file }}
+{% set opamp = group %}
 {% set vcm = filter.vcm %}
 {% set half = 0.5 / filter.fclk_hz %}
 {% set beta_min = '%.4f' % opamp.beta_min %}
@@ -23,23 +23,35 @@ miller_ota testbench: charge-transfer settling, loop gain, swing and supply curr
 {% set ac_per_decade = 20 %}
 {% set ac_stop = ac_start * 10 ** ac_decades %}
 {% set swing_levels = range(-450, 451, 10) | list %}
+{% set noise_start = 0.1 %}
+{% set noise_decades = 7 %}
+{% set noise_per_decade = 20 %}
+{% set noise_stop = noise_start * 10 ** noise_decades %}
+{% set band_low = 0.1 %}
+{% set band_high = 125 %}
+{% set white_hz = 1e5 %}
+{% set members = group.noise.members %}
 {% macro n(value) %}{{ '%.9g' % value }}{% endmacro %}
 
-* Synthesis gives the smallest feedback factor, beta_min = {{ beta_min }} ({{ opamp.beta_opamp }}, whose
-* {{ '%g' % (cf * 1e12) }} pF integrating capacitor is Cf here), and the largest load,
-* {{ '%g' % (cl * 1e12) }} pF ({{ opamp.load_opamp }}, with the 2 pF that VOUT must drive). The op-amp's
-* own input capacitance adds to the network below, as it does in the filter.
-* Events fall on half clock periods: EN rises at 1, reset opens at 3, the
-* output steps up by {{ (step * 1000) | int }} mV at 4 and back at 5, and the run ends at 6.
+* Group {{ group.name }} serves {{ group.members | join(', ') }}. Its smallest feedback
+* factor is beta_min = {{ beta_min }} ({{ opamp.beta_opamp }}, whose {{ '%g' % (cf * 1e12) }} pF integrating capacitor
+* is Cf here), and its largest load is {{ '%g' % (cl * 1e12) }} pF ({{ opamp.load_opamp }}). The op-amp's own
+* input capacitance adds to the network below, as it does in the filter.
+* Events fall on half clock periods: EN and IBIAS rise at 1 with the reset
+* closed, reset opens at 3, the output steps up by {{ (step * 1000) | int }} mV at 4 and back
+* at 5, and the run ends at 6.
 
-* supplies and bias
+* Supplies and bias. signoff sets ibias to an end of the range with 'at'.
+* Vinp is the input of the noise run, which needs an AC value on it and
+* takes its gain at unit input, so 'ac 0' leaves the loop-gain runs alone.
+.param ibias = {{ n(sizing.ibias_na.nominal * 1e-9) }}
 Vdd   VDD 0 {vdd}
 Vss   VSS 0 0
-Vinp  INP 0 {{ n(vcm) }}
+Vinp  INP 0 dc {{ n(vcm) }} ac 0
 Ven   EN  0 dc {vdd} pwl(0 0 {{ n(t_en) }} 0 {{ n(t_en + edge) }} {vdd})
-Ibias 0 IBIAS dc {{ n(c.ibias_ua * 1e-6) }} pwl(0 0 {{ n(t_en) }} 0 {{ n(t_en + edge) }} {{ n(c.ibias_ua * 1e-6) }})
+Ibias 0 IBIAS dc {ibias} pwl(0 0 {{ n(t_en) }} 0 {{ n(t_en + edge) }} {ibias})
 
-Xdut INP INN OUT IBIAS EN VDD VSS miller_ota
+Xdut INP INN OUT IBIAS EN VDD VSS {{ group.cell }}
 
 * load and charge-transfer network
 CL    OUT VSS {{ n(cl) }}
@@ -63,9 +75,9 @@ Rdc   FB  INN 1e15
 * Every operating point starts from zero, and without a hint Newton fails
 * at every one and falls to gmin stepping. Where that fails too, ngspice's
 * transient fallback solves the point with the sources at t = 0, so with EN
-* low. Hints on the inputs and on the bias diode (0.26 to 0.35 V over the
-* corners) let each point converge directly.
-.nodeset v(inn)={{ n(vcm) }} v(fb)={{ n(vcm) }} v(ibias)=0.3
+* low. Hints on the inputs, the output and the bias diode (0.06 to 0.29 V
+* over the corners and the bias range) let each point converge directly.
+.nodeset v(inn)={{ n(vcm) }} v(fb)={{ n(vcm) }} v(out)={{ n(vcm) }} v(ibias)=0.2
 
 .options reltol=1e-4 abstol=1e-14 vntol=1e-7
 
@@ -81,6 +93,22 @@ echo "steps 2" >> ota_setup.txt
 echo "ac_stop_hz {{ n(ac_stop) }}" >> ota_setup.txt
 echo "ac_points {{ ac_per_decade * ac_decades + 1 }}" >> ota_setup.txt
 echo "swing_points {{ swing_levels | length }}" >> ota_setup.txt
+echo "en_s {{ n(t_en) }}" >> ota_setup.txt
+echo "release_s {{ n(t_release) }}" >> ota_setup.txt
+echo "noise_stop_hz {{ n(noise_stop) }}" >> ota_setup.txt
+echo "noise_points {{ noise_per_decade * noise_decades + 1 }}" >> ota_setup.txt
+echo "band_low_hz {{ n(band_low) }}" >> ota_setup.txt
+echo "band_high_hz {{ n(band_high) }}" >> ota_setup.txt
+echo "white_hz {{ n(white_hz) }}" >> ota_setup.txt
+echo "members {{ members | length }}" >> ota_setup.txt
+{% for member in group.members %}
+{% set figure = members[member] %}
+echo "member_{{ member }} {{ '%.6g %.6g %.6g' % (figure.white_gain, figure.flicker_gain, figure.folded_uv) }}" >> ota_setup.txt
+{% endfor %}
+
+* the bias this run was given, read back from its source
+let ibias_run = @ibias[dc]
+echo "ibias_a $&ibias_run" >> ota_setup.txt
 
 * power-down, wake-up in reset, then one rising and one falling step
 tran {{ n(edge) }} {{ n(t_stop) }} 0 {{ n(edge / 2) }}
@@ -89,7 +117,15 @@ meas tran idd_on avg i(vdd) from={{ n(t_release - 0.5 * half) }} to={{ n(t_relea
 let idd_ua = -idd_on * 1e6
 let idd_off_na = -idd_off * 1e9
 print idd_ua idd_off_na
-wrdata ota_tran.dat v(out) v(vs)
+echo "idd_a $&idd_on" > ota_idd.txt
+wrdata ota_tran.dat v(out) v(vs) v(en)
+
+* Where an operating point below fails every stepping, ngspice solves it by
+* a transient from the sources at t = 0, so with EN and IBIAS low. Both are
+* held high from here on, so that such a point still sees the op-amp on.
+let enable_level = v(vdd)[0]
+alter @ven[pwl] = [ 0 $&enable_level 1 $&enable_level ]
+alter @ibias[pwl] = [ 0 $&ibias_run 1 $&ibias_run ]
 
 * loop gain at beta = 1
 ac dec {{ ac_per_decade }} {{ n(ac_start) }} {{ n(ac_stop) }}
@@ -97,6 +133,13 @@ let loop = -v(out) / v(fb)
 let gain_db = db(loop[0])
 print gain_db
 wrdata ota_unity.dat loop
+
+* Input-referred noise at beta = 1, from INP. The sweep runs on to
+* {{ '%g' % (noise_stop / 1e3) }} kHz so that the record shows the white floor, which is read at
+* {{ '%g' % (white_hz / 1e3) }} kHz, above the flicker corner and below the rise near the crossover.
+noise v(out) vinp dec {{ noise_per_decade }} {{ n(noise_start) }} {{ n(noise_stop) }}
+setplot previous
+wrdata ota_noise.dat inoise_spectrum
 
 * loop gain in charge-transfer feedback
 alter vrst dc = 0

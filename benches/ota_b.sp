@@ -1,31 +1,35 @@
-miller_ota testbench: charge-transfer settling, loop gain, swing and supply current
+miller_ota_b testbench: wake, charge-transfer settling, loop gain, noise, swing and supply current
 * ---------------------------------------------------------------------------
-* ota.sp  miller_ota in charge-transfer feedback with its largest load
+* ota_b.sp  miller_ota_b in charge-transfer feedback with its largest load
 * ---------------------------------------------------------------------------
-* rendered by erisc netlist from erisc/templates/benches/ota.sp.j2 and design/ecg_lpf.toml
+* rendered by erisc netlist from erisc/templates/benches/ota.sp.j2, design/ecg_lpf.toml and build/ecg_lpf/sized.json
 
-* Synthesis gives the smallest feedback factor, beta_min = 0.5246 (s3_i1, whose
-* 1.6276 pF integrating capacitor is Cf here), and the largest load,
-* 3.4135 pF (s3_i2, with the 2 pF that VOUT must drive). The op-amp's
-* own input capacitance adds to the network below, as it does in the filter.
-* Events fall on half clock periods: EN rises at 1, reset opens at 3, the
-* output steps up by 150 mV at 4 and back at 5, and the run ends at 6.
+* Group b serves s3_i2. Its smallest feedback
+* factor is beta_min = 0.9302 (s3_i2, whose 2.0345 pF integrating capacitor
+* is Cf here), and its largest load is 3.4135 pF (s3_i2). The op-amp's own
+* input capacitance adds to the network below, as it does in the filter.
+* Events fall on half clock periods: EN and IBIAS rise at 1 with the reset
+* closed, reset opens at 3, the output steps up by 150 mV at 4 and back
+* at 5, and the run ends at 6.
 
-* supplies and bias
+* Supplies and bias. signoff sets ibias to an end of the range with 'at'.
+* Vinp is the input of the noise run, which needs an AC value on it and
+* takes its gain at unit input, so 'ac 0' leaves the loop-gain runs alone.
+.param ibias = 2.5e-08
 Vdd   VDD 0 {vdd}
 Vss   VSS 0 0
-Vinp  INP 0 0.6
+Vinp  INP 0 dc 0.6 ac 0
 Ven   EN  0 dc {vdd} pwl(0 0 6.25e-05 0 6.25625e-05 {vdd})
-Ibias 0 IBIAS dc 1e-07 pwl(0 0 6.25e-05 0 6.25625e-05 1e-07)
+Ibias 0 IBIAS dc {ibias} pwl(0 0 6.25e-05 0 6.25625e-05 {ibias})
 
-Xdut INP INN OUT IBIAS EN VDD VSS miller_ota
+Xdut INP INN OUT IBIAS EN VDD VSS miller_ota_b
 
 * load and charge-transfer network
 CL    OUT VSS 3.4135e-12
 Vloop OUT FB  dc 0 ac 1
-Cf    FB  INN 1.6276e-12
-Cs    CS  VS  1.47495433e-12
-Vs    VS  0   dc 0.6 pwl(0 0.6 0.00025 0.6 0.0002500625 0.434476231 0.0003125 0.434476231 0.0003125625 0.6)
+Cf    FB  INN 2.0345e-12
+Cs    CS  VS  1.52664051e-13
+Vs    VS  0   dc 0.6 pwl(0 0.6 0.00025 0.6 0.0002500625 -1.39899713 0.0003125 -1.39899713 0.0003125625 0.6)
 
 * Rrst closes the loop at beta = 1 (reset) and Rsel connects the sampling
 * capacitor, each 1 Ohm at a control of 1 and 1e15 Ohm at 0. They are
@@ -42,15 +46,15 @@ Rdc   FB  INN 1e15
 * Every operating point starts from zero, and without a hint Newton fails
 * at every one and falls to gmin stepping. Where that fails too, ngspice's
 * transient fallback solves the point with the sources at t = 0, so with EN
-* low. Hints on the inputs and on the bias diode (0.26 to 0.35 V over the
-* corners) let each point converge directly.
-.nodeset v(inn)=0.6 v(fb)=0.6 v(ibias)=0.3
+* low. Hints on the inputs, the output and the bias diode (0.06 to 0.29 V
+* over the corners and the bias range) let each point converge directly.
+.nodeset v(inn)=0.6 v(fb)=0.6 v(out)=0.6 v(ibias)=0.2
 
 .options reltol=1e-4 abstol=1e-14 vntol=1e-7
 
 .control
 set num_threads=1
-echo "beta_min 0.5246" > ota_setup.txt
+echo "beta_min 0.9302" > ota_setup.txt
 echo "vcm 0.6" >> ota_setup.txt
 echo "step_v 0.15" >> ota_setup.txt
 echo "half_period_s 6.25e-05" >> ota_setup.txt
@@ -60,6 +64,19 @@ echo "steps 2" >> ota_setup.txt
 echo "ac_stop_hz 100000000" >> ota_setup.txt
 echo "ac_points 181" >> ota_setup.txt
 echo "swing_points 91" >> ota_setup.txt
+echo "en_s 6.25e-05" >> ota_setup.txt
+echo "release_s 0.0001875" >> ota_setup.txt
+echo "noise_stop_hz 1000000" >> ota_setup.txt
+echo "noise_points 141" >> ota_setup.txt
+echo "band_low_hz 0.1" >> ota_setup.txt
+echo "band_high_hz 125" >> ota_setup.txt
+echo "white_hz 100000" >> ota_setup.txt
+echo "members 1" >> ota_setup.txt
+echo "member_s3_i2 1.33731 0.549137 18.7858" >> ota_setup.txt
+
+* the bias this run was given, read back from its source
+let ibias_run = @ibias[dc]
+echo "ibias_a $&ibias_run" >> ota_setup.txt
 
 * power-down, wake-up in reset, then one rising and one falling step
 tran 6.25e-08 0.000375 0 3.125e-08
@@ -68,7 +85,15 @@ meas tran idd_on avg i(vdd) from=0.00015625 to=0.0001875
 let idd_ua = -idd_on * 1e6
 let idd_off_na = -idd_off * 1e9
 print idd_ua idd_off_na
-wrdata ota_tran.dat v(out) v(vs)
+echo "idd_a $&idd_on" > ota_idd.txt
+wrdata ota_tran.dat v(out) v(vs) v(en)
+
+* Where an operating point below fails every stepping, ngspice solves it by
+* a transient from the sources at t = 0, so with EN and IBIAS low. Both are
+* held high from here on, so that such a point still sees the op-amp on.
+let enable_level = v(vdd)[0]
+alter @ven[pwl] = [ 0 $&enable_level 1 $&enable_level ]
+alter @ibias[pwl] = [ 0 $&ibias_run 1 $&ibias_run ]
 
 * loop gain at beta = 1
 ac dec 20 0.1 100000000
@@ -76,6 +101,13 @@ let loop = -v(out) / v(fb)
 let gain_db = db(loop[0])
 print gain_db
 wrdata ota_unity.dat loop
+
+* Input-referred noise at beta = 1, from INP. The sweep runs on to
+* 1000 kHz so that the record shows the white floor, which is read at
+* 100 kHz, above the flicker corner and below the rise near the crossover.
+noise v(out) vinp dec 20 0.1 1000000
+setplot previous
+wrdata ota_noise.dat inoise_spectrum
 
 * loop gain in charge-transfer feedback
 alter vrst dc = 0

@@ -26,10 +26,22 @@ outside CI: `make crossings` runs the testbenches of the built cells at the
 corner crossings (`doc/crossings.md`), and `make probe` measures the cost of a
 simulated clock period (`doc/budget.md`).
 `make test-synth` runs the synthesis tests alone. The erisc stages can also be
-called one by one, for example `python3 -m erisc synth design/ecg_lpf.toml`,
-`python3 -m erisc netlist design/ecg_lpf.toml` and
-`python3 -m erisc layout design/ecg_lpf.toml --cell miller_ota` (the latter
-runs `klayout -zz`).
+called one by one, in the order of the build:
+
+| command | writes |
+|---------|--------|
+| `python3 -m erisc synth design/ecg_lpf.toml` | `build/ecg_lpf/synth.json` and the ideal-switch decks |
+| `python3 -m erisc lut` | gm/ID tables of both low-voltage MOSFETs at every corner, `build/lut/` |
+| `python3 -m erisc size design/ecg_lpf.toml` | the op-amp groups, `build/ecg_lpf/sized.json` |
+| `python3 -m erisc netlist design/ecg_lpf.toml` | cells and testbenches, `build/netlist/` |
+| `python3 -m erisc layout design/ecg_lpf.toml --cell miller_ota_a` | `build/gds/miller_ota_a.gds` (runs `klayout -zz`) |
+
+`erisc size` sizes the two-stage Miller op-amp of the integrators from the
+tables, in at most two groups, each at the least supply current that meets
+every target of the design file's `[size]` table over the corners and the
+IBIAS range. It names the target that binds, and it exits non-zero, naming
+the target and the devices, when no size meets them. The method and the
+predicted against simulated figures are in `doc/miller_ota.md`.
 
 ## 2. Synthesis
 
@@ -124,21 +136,21 @@ buffer, because every op-amp is sized for its integrator load plus this 2 pF.
 
 ## 6. Cells
 
-The cells built so far are listed below. Their sizing notes give the hand
-calculation and the simulated figures.
+The cells built so far are listed below. Their sizing notes give the method
+and the simulated figures.
 
 | cell       | function | note |
 |------------|----------|------|
-| miller_ota | two-stage Miller op-amp with power-down | `doc/miller_ota.md` |
+| miller_ota_a, miller_ota_b | two-stage Miller op-amp with power-down, one cell for each group of `erisc size` | `doc/miller_ota.md` |
 | tgate      | transmission-gate switch with complementary gates | `doc/tgate.md` |
 
 ## 7. Repository
 
 | path | contents |
 |------|----------|
-| `design/ecg_lpf.toml` | design input: filter parameters and cell sizes |
+| `design/ecg_lpf.toml` | design input: filter parameters, op-amp targets and bias range, switch sizes |
 | `erisc/` | the package: design reader, synthesis, SC network analyser, templates, netlist rendering, layout generators, testbench post-processing |
-| `cells/`, `benches/` | committed copies of the rendered netlists and testbenches |
+| `cells/`, `benches/` | committed copies of the rendered netlists and testbenches, and of the sizing record (`cells/sized.json`) |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | tests, own test inputs (`tests/cases/`), inputs from elsewhere (`tests/fixtures/`), planted faults (`tests/faults/`) |
 | `doc/` | synthesis note, sizing notes, layout note, corner crossings, simulation budget and the design review table |

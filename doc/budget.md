@@ -363,3 +363,29 @@ then five counted runs. The reference runs were made two at a time.
 run, on the schematic and on the extracted netlists of that run, with
 PERIODS (80) and PROBE_VARIANTS as make variables. PERIODS must hold at
 least one whole tone cycle of 40 periods.
+
+## 10. Op-amp sizing stage
+
+The op-amp sizing adds three costs to a build: the gm/ID tables, the sizer
+and the ota testbenches of two groups. The first two run once in `make
+build` and again in the fault builds that touch their inputs (mis_sized_tail
+patches the sizer, so it sizes again). The Makefile keeps the tables and
+the sizing record as files and remakes them only when an input is newer.
+
+| stage | runs | cost |
+|-------|------|------|
+| `erisc lut` | 10 ngspice runs, 4 at once | 16.2 s wall, 47.6 s of processor time |
+| `erisc size` | 2 splits, 2 groups sized, one process | 8 min 50 s on one core |
+| ota testbenches | 12 transient runs a group (4 corners × 3 bias ends) | 3 to 10 s each |
+| offset decks | 20 mismatch samples a group at tt | under 1 s each |
+
+The times of the first two were measured on the working tree of this change
+over commit 8ca4d51 with `time python3 -m erisc lut --out build/lut --jobs 4`
+and `time python3 -m erisc size design/ecg_lpf.toml --out DIR`. The sizer's time is mostly its screen, about 35 s for group a
+and 130 s for group b, whose screen holds more geometries that pass the
+first stage, and each group is screened up to three times (full, half and
+no allowances, the op-amp note, section 2), as is the refused split of all
+six in one group.
+The testbenches take 12 transient runs for each group, because each row
+runs only at the bias end that bounds it. The spec stage of the sign-off run is given
+in section 7 with the CI run that measured it.

@@ -1,4 +1,4 @@
-# Corner crossings of tgate and miller_ota
+# Corner crossings of tgate and the op-amp groups
 
 ## 1. Corners
 
@@ -15,28 +15,55 @@ and fs are added at the two ends that stress the transmission gate
 
 The corners are named x_MOS_RC_VDD_TEMP and are listed in
 signoff/crossings.toml, which includes the sign-off configuration and adds
-them. They are run outside CI by
+them. They are run outside CI on the extracted netlists that `signoff sim`
+makes, by
 
     make build
-    make crossings        (signoff sim signoff/crossings.toml tgate, then ota)
+    make crossings
 
-on the extracted netlists that `signoff sim` makes. The runs below were
-made from commit 4afaa71 with signoff/crossings.toml of the commit that
-adds this note, which leaves the cells, benches and design file unchanged.
-Run with -j 3 next to other work, the ota testbench took 4 min 16 s of
-wall time and 12 min 16 s of user time for the 24 corners, and the tgate
-testbench 7 s of wall time.
+which runs `signoff sim signoff/crossings.toml tgate ota_a ota_b` and keeps
+its logs and figures in build/crossings, apart from the sign-off run.
 
-## 2. Results
+## 2. Testbenches
 
-Every row of both testbenches holds at every crossing, so no crossing is
-added as a project row or listed in signoff/pending. The ota testbench
-feeds the op-amp from the ideal 0.1 uA bias of its deck, so these figures
-say nothing of the bias spread that the sizing of the op-amps must still
-cover.
+Three testbenches are crossed. They are listed below.
 
-The worst figure of each row over the 24 corners is given below, with the
-corner that sets it.
+| testbench | cell         | IBIAS                                  |
+|-----------|--------------|----------------------------------------|
+| tgate     | tgate        | none                                   |
+| ota_a     | miller_ota_a | 17, 25 or 35 nA, the end each row names |
+| ota_b     | miller_ota_b | 17, 25 or 35 nA, the end each row names |
+
+Each op-amp row runs at the bias end that bounds it, as the sign-off
+configuration states with `at`, so GBW, settling and wake are crossed at
+17 nA, phase margin and supply current at 35 nA, and the rest at the
+nominal 25 nA (miller_ota two-stage Miller op-amp, section 7.1). The
+current window and the offset rows are held to tt by their own rows, so
+the crossings do not move them, and the offset testbenches ota_offset_a
+and ota_offset_b are not run here.
+
+No crossing of the grouped op-amps has been run yet. Sections 3 and 4 give
+the crossings of the earlier single op-amp, which show the corners that
+bound each kind of figure, but their values do not hold for miller_ota_a
+and miller_ota_b. The tgate figures there were taken on the tgate layout of
+that commit, and they are run again with the op-amps.
+
+## 3. Results of the single op-amp
+
+The runs of this section and the next were made from commit 4afaa71 with
+the hand-sized miller_ota of that commit in its one ota testbench, at the
+24 corners of the crossings file of the commit that added this note, by
+`signoff sim signoff/crossings.toml tgate`, then `ota`. Run with -j 3 next
+to other work, the ota testbench took 4 min 16 s of wall time and
+12 min 16 s of user time, and the tgate testbench 7 s of wall time.
+
+Every row of both testbenches held at every crossing, so no crossing was
+added as a project row or listed in signoff/pending. That ota testbench
+fed the op-amp from an ideal 0.1 uA bias, so these figures say nothing of
+the bias spread.
+
+The worst figure of each row of that commit over the 24 corners is given
+below, with the corner that sets it.
 
 | row            | limit            | worst over the locked corners | worst over all 24 corners          |
 |----------------|------------------|-------------------------------|------------------------------------|
@@ -64,7 +91,7 @@ The tgate testbench holds no kit passive, so the passive corner does not
 move its figures, and its worst on-resistance stays at the locked ss_cold.
 The mixed corners sf and fs set no worst figure of either testbench.
 
-## 3. Figures at every corner
+## 4. Figures of the single op-amp at every corner
 
 The figures of the ota testbench are given below, copied from the
 values.csv of the run.
