@@ -570,10 +570,13 @@ def test_out_parked_either_side_of_its_band(tmp_path, parked_mv, accepted):
         assert values["parked_mv"] == pytest.approx(parked_mv, rel=1e-6)
         assert values["woke"] == 1
     else:
-        assert code != 0
-        assert "wake_us" not in values and "woke" not in values
-        assert "settle_us" in values
-        assert "OUT is 10.1 mV from VSS before the EN edge" in message
+        # not parked: the wake prints its window from the EN edge to the
+        # release and woke = 0, and the run's other figures stand
+        assert code == 0
+        assert values["woke"] == 0
+        assert values["wake_us"] == pytest.approx(49.96875, abs=1e-4)
+        assert values["parked_mv"] == pytest.approx(parked_mv, rel=1e-6)
+        assert "settle_us" in values and "idd_ratio" in values
 
 
 @pytest.mark.parametrize("rise_v, accepted", [(0.51, True), (0.49, False)])

@@ -241,14 +241,14 @@ def wake(time, output, edge, release, vcm):
     OUT must sit at VSS before the edge, because a dead bias leaves it there.
     The settled level is the mean over the last part of the window up to the
     release. A wake whose output ends away from VCM or is not inside the band
-    over that time is given the window.
+    over that time is given the window, and so is one whose output was not
+    parked, because a dead bias could not be told from it. The run's other
+    figures stand, so that a fault in power-down still shows in its own row.
     """
     before = time < edge
     if np.count_nonzero(before) < POINTS_MIN:
         raise PostError(f"fewer than {POINTS_MIN} points before the EN edge at {edge:.9g} s")
     parked = float(np.max(np.abs(output[before])))
-    if parked > PARK_BAND:
-        raise PostError(f"OUT is {parked * 1e3:.4g} mV from VSS before the EN edge, so power-down does not park it there")
 
     inside = (time >= edge) & (time <= release)
     if np.count_nonzero(inside) < POINTS_MIN:
@@ -260,7 +260,7 @@ def wake(time, output, edge, release, vcm):
         raise PostError(f"fewer than {POINTS_MIN} points in the last {WAKE_TAIL:.0%} of the wake window")
     settled = float(np.mean(v[tail]))
     error = np.abs(v - settled)
-    if abs(settled - vcm) > WAKE_LEVEL_BAND or np.any(error[tail] > WAKE_BAND):
+    if parked > PARK_BAND or abs(settled - vcm) > WAKE_LEVEL_BAND or np.any(error[tail] > WAKE_BAND):
         return window, False, parked
     outside = np.nonzero(error > WAKE_BAND)[0]
     if len(outside) == 0:

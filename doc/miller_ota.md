@@ -352,10 +352,11 @@ the EN edge until OUT enters a band of 10 mV around the settled level for
 the last time. A wake whose output leaves the band within that last 5 %, or
 whose settled level lies more than 50 mV from VCM, prints the window from
 the EN edge to the release (125 us) and woke = 0. A dead bias leaves OUT at VSS, and is caught by the
-50 mV test. The post-processing refuses a wake if OUT is more than 10 mV
-from VSS anywhere before the EN edge, because the testbench can see a dead
-bias only from a parked output (DR-6). parked_mv prints the largest
-excursion. In every run of section 7.7 it stayed below 0.013 mV.
+50 mV test. A wake whose OUT is more than 10 mV from VSS anywhere before the
+EN edge also prints the window and woke = 0, because the testbench can see a
+dead bias only from a parked output (DR-6), and the run's other figures
+stand, so that a fault in power-down still shows in the power-down row.
+parked_mv prints the largest excursion. In every run of the hand case it stayed below 0.013 mV.
 
 Settling is the last exit from a band of 0.1 % of each step around its final
 value, which is the mean over the last 5 % of the half period. A step that
