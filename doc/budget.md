@@ -9,9 +9,9 @@ budget items and their state at this commit are listed below.
 | item | budget | state |
 |------|--------|-------|
 | one simulated period, extracted filter | at most 0.2 s on one core | projected 0.77 s with the fast settings of section 4, a row of signoff/pending |
-| whole CI run | within 60 min wall and 100 core-minutes | 8.8 min wall and 15.0 core-minutes for the first cells, the synthesis checks, the grid and 1,437 tests (`.ci/run` on a clean clone of commit f4327d6 with an empty HOME; 8.8 min and 13.0 core-minutes at commit 01687d1, 6.6 min and 9.9 core-minutes at commit 304bb03, 5.9 min and 8.7 core-minutes at commit 9024005, section 7) |
+| whole CI run | within 60 min wall and 100 core-minutes | 30.1 min wall and 50.5 core-minutes with the op-amp sizer, its two groups and 1,866 tests (`.ci/run` on a clean clone of commit df2e435 with an empty HOME, on a machine of 8 cores; on 2 cores the sizer and the fault builds run one after another, about 45 min by the same core-minutes); 8.8 min and 15.0 core-minutes at commit f4327d6 before the sizer (section 7) |
 | spec stage | about 21,000 periods | 270 core-minutes at 0.77 s a period, so the testbenches of the filter need fewer periods or a cheaper period before they are built |
-| fault stage | about 15 min wall | 2.5 min wall for 10 faults at commit f4327d6 (2.3 min for 9, section 7) |
+| fault stage | about 15 min wall | 12.3 min wall for 10 faults at commit df2e435, most of it mis_sized_tail, whose build sizes the op-amps again (2.5 min at commit f4327d6) |
 | synthesis stage | at most 4,000,000 candidates a section (search_candidates_max), no time bound | 2.2 s wall for ecg_lpf, 73 s wall for the grid test of 28 cases (section 8) |
 
 ## 2. Probe deck
