@@ -78,10 +78,9 @@ def _sizing(design, sized_path, record):
 
     # A sizing record of an older synthesis would render stale loads.
     for group in sizing["groups"]:
-        members = {name: opamp_worst({"opamps": {name: opamps[name]}}) for name in group["members"]}
-        expected = {"load_pf": max(entry["load_pf"] for entry in members.values()),
-                    "beta_min": min(entry["beta_min"] for entry in members.values())}
-        for key, value in expected.items():
+        expected = opamp_worst({"opamps": {name: opamps[name] for name in group["members"]}})
+        for key in ("load_pf", "beta_min"):
+            value = expected[key]
             if not math.isclose(group[key], value, rel_tol=1e-6):
                 raise design_file.DesignError(
                     f"{sized_path}: group {group['name']} has {key} {group[key]:g}, and the synthesis record "
