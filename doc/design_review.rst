@@ -690,3 +690,9 @@ review runs outside the project and are quoted, not repeated.
        Cc by the corner (0.9 at bcs, 1.1 at wcs). Its remaining errors are
        kept as stated allowances in the design file.
      - ``tests/test_size.py`` (prediction against the testbench at tt)
+   * - DR-53
+     - The folded term 4kT / (3 beta Cc) counts the input pair alone; the
+       load mirror and second stage add sampled noise it omits.
+     - medium
+     - The op-amp note states noise_uv as a lower bound.
+     - none (documents only)

@@ -164,9 +164,11 @@ the op-amp leaves about 4kT / (3 beta Cc) at its output, so at its input
     folded = sqrt(4kT beta / (3 Cc) × 2 (125 - 0.1) / 8000)
 
 which is 13.1 uV at beta = 1 and 9.5 uV at beta = 0.5246 for Cc = 1 pF and
-27 C. Cc is held at each member's largest beta, not at beta_min. The folded
-part dominates group a (44 uV of its 112 uV at the filter input), so Cc
-rather than the current sets the noise there.
+27 C. The formula counts the input pair alone. The load mirror M3/M4 and the
+second stage add sampled noise that it leaves out, so folded, and noise_uv
+with it, read low. Cc is held at each member's largest beta, not at
+beta_min. The folded part dominates group a (44 uV of its 112 uV at the
+filter input), so Cc rather than the current sets the noise there.
 
 ### 3.5 Finite gain
 
@@ -220,9 +222,11 @@ each, and group b none, so its rows have nothing in hand for the model's
 error and the layout (section 7.7). The binding targets, which a tail or an
 output stage of one finger less would miss, are GBW for the tail and the
 phase margin for the output stage of both groups, and the refusals of the
-first steps name the swing. The noise of group a is 114.7 uV at the filter
-input against its 117.8 uV share, with 39 uV of it folded noise, so Cc and
-the input pair are set by the noise as well as by GBW.
+first steps name the swing. The sizer gives group a 114.7 uV at the filter
+input, 39 uV of it folded noise, with the formula's folded term of section
+3.4. That is a lower bound, and it does not show that the group is inside
+its 117.8 uV share. Cc and the input pair are set by this figure as well as
+by GBW.
 
 The six op-amps take 5.98 uA at tt and the nominal bias, against 8.8 uA of
 the hand-sized cells at 0.1 uA each. The current is higher than the
@@ -332,8 +336,8 @@ The current window is the group's predicted current of the sizing record
 ± 6 %, rounded outwards to three digits, and checks the sizer's prediction
 at tt (DR-10, DR-47). Every corner is held by the ratio and the absolute
 current. The ratio window runs from 6 % below the least to 6 % above the
-greatest ratio that the sizer predicts over the corners: 34.6 to 51.1 for
-group a and 36.2 to 52.9 for group b. tests/test_size.py fails when a
+greatest ratio that the sizer predicts over the corners: 35.5 to 48.9 for
+group a and 31.9 to 43.2 for group b. tests/test_size.py fails when a
 window does not follow the committed record.
 
 ### 7.2 Wake and settling
@@ -449,8 +453,11 @@ with the sizing record committed as cells/sized.json. The spec stage took
 | idd_ua, tt       | 1.002                   | 0.895                   | 0.954 to 1.077 (a), 0.850 to 0.959 (b) |
 | idd_ratio        | 37.49 to 44.35          | 33.78 to 39.38          | 35.5 to 48.9 (a), 31.9 to 43.2 (b) |
 | idd_off_na       | 6.74 (ff_hot)           | 6.17 (ff_hot)           | ≤ 14                |
-| noise_uv         | 109.4 (ss_hot)          | 50.76 (ss_hot)          | ≤ 117.7 (a), 52.6 (b) |
+| noise_uv ¹       | 109.4 (ss_hot)          | 50.76 (ss_hot)          | ≤ 117.7 (a), 52.6 (b) |
 | offset_mv, sigma | 1.14                    | 2.88                    | ≤ 3                 |
+
+¹ Computed with the formula's folded term of section 3.4, which counts the
+input pair alone: a lower bound that does not show the share is met.
 
 Three rows miss, in bold, and stand in signoff/pending with these figures.
 The phase margin of group a misses by 1.1 deg at ff_hot and the high end,
@@ -551,8 +558,10 @@ the tables and the sizer is given in the simulation budget note, section 10.
 - beta_min and the loads come from synthesis, without the routing on the
   virtual grounds, which will lower the real feedback factor.
 - The folded white noise in noise_uv is the sizer's prediction, carried into
-  the testbench from the sizing record, and no simulation checks it. The
-  white floor is read at one frequency, 100 kHz.
+  the testbench from the sizing record. It counts the input pair alone, so
+  noise_uv is a lower bound and does not show that the op-amps stay within
+  their share of the kT/C noise. The white floor is read at one frequency,
+  100 kHz.
 - The offset row takes its sigma from the offset deck under the kit's
   mismatch models at tt only. The swing figure at tt is the sweep's extent,
   a lower bound.
